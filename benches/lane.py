@@ -1,0 +1,434 @@
+"""Whole-lane bench: trim, weight map, pre-run, noise and the EVM run, with the control logic in Icarus."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from measure.evm import best_phase, evm, prbs7, sample, with_noise  # noqa: E402
+from measure.timing import lag  # noqa: E402
+from measure.transfer import line_fit, read_columns  # noqa: E402
+
+A = 0.1                 # specification amplitude, single-ended
+T = 100e-12             # symbol period at 10 GBd
+ECHO = 0.3              # channel 1 + 0.3 z^-1/2
+EDGE = 20e-12           # source edges
+CLOCK = 2e-9            # control clock, 500 MHz
+PRESET_CYCLES = 3       # preset length in the lane runs; the RTL default is longer
+RELEASE_DELAY = 1e-9    # level shifter and switch delay after en1 falls at the lane's pin
+LATEST_START = 7.5e-9   # the transient covers symbol 1 starting no later than this
+SYMBOLS = 300
+MARGIN = 4              # symbols simulated past the last one, for the lane's latency
+STEP = 5e-12            # largest transient step
+WEIGHT_FULL_SCALE = 0.3  # differential weight voltage of full steering
+SETTLE_SYMBOL = 200
+RELEASE_WINDOW = 0.5e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+# ENVIRONMENT AND RUNS
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDIG"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + ", ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    env["folder"] = Path(env["SIGNOFF_DIR"])
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    env["vdig"] = float(env["SIGNOFF_VDIG"])
+    env["cpu"] = 0.0
+    return env
+
+
+def run_deck(env, name, lines, control):
+    folder = env["folder"]
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text("\n".join([f"* aegeq lane bench, {name}"] + lines + [".control", "set num_threads=1"]
+                              + control + [".endc", ".end", ""]))
+    before = os.times()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = os.times()
+    env["cpu"] += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small|aborted|no convergence", text, re.I | re.M):
+        raise BenchError(f"ngspice failed on {deck} (see {log})")
+    return text
+
+
+def echoed(text, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+    if len(found) != 1:
+        raise BenchError(f"{name} printed {len(found)} times")
+    value = float(found[0])
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not a number")
+    return value
+
+
+# CIRCUIT
+
+def lane_lines(env, itune, wpre, en_dc=None):
+    """The lane between a 50 ohm source and its output load. wpre holds the four preset levels.
+
+    With en_dc the enables are DC levels (for operating points, maps and noise); without it the
+    control RTL drives them through bridges.
+    """
+    vdd, vdig = env["vdd"], env["vdig"]
+    lines = [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'spice' / 'aegeq_lane.spice'}",
+        f".param hlevel = {vdd - 0.2:.4f}",
+        f"vsup vdd 0 {vdd}",
+        f"vdigsup vdig 0 {vdig}",
+        "iiref iref 0 100u",
+        f"iitune itune 0 {itune:.6e}",
+        "xl in_p in_n out_p out_n iref itune wp0p wp0n wp1p wp1n en1 en2 vdd vdig 0 aegeq_lane",
+        "",
+        "* PRESET LEVELS, 100 OHM SOURCES",
+    ]
+    for node, level in zip(("wp0p", "wp0n", "wp1p", "wp1n"), wpre):
+        lines += [f"vs_{node} s_{node} 0 {level:.6f}", f"rs_{node} s_{node} {node} 100"]
+    lines += [
+        "",
+        "* OUTPUT LOAD: ONE TAP MULTIPLIER DATA INPUT AND 50 FF PER SIDE",
+        "* The next stage has its own bias and supply, so the lane's power is read from vsup alone.",
+        f"vsup_load vddl 0 {vdd}",
+        "iiref_load irefl 0 100u",
+        "iitune_load itunel 0 100u",
+        "xbias_load irefl itunel nbl pbl ntunel wcml vddl 0 aegeq_bias",
+        "xload out_p out_n wcml wcml lo_p lo_n nbl pbl vddl 0 aegeq_tapmul",
+        "rlo_p vddl lo_p 200",
+        "rlo_n vddl lo_n 200",
+        "xcl_p out_p 0 cap_cmim w=5.8u l=5.8u",
+        "xcl_n out_n 0 cap_cmim w=5.8u l=5.8u",
+    ]
+    if en_dc is not None:
+        lines += [f"ven1 en1 0 {en_dc[0] * vdig}", f"ven2 en2 0 {en_dc[1] * vdig}"]
+    else:
+        lines += [
+            "",
+            "* CONTROL LOGIC IN ICARUS, 50 PS BRIDGE EDGES AND 1 KOHM DRIVERS",
+            f"vclk clk 0 pulse(0 {vdig} 1n 50p 50p {CLOCK / 2 - 50e-12:.4e} {CLOCK:.4e})",
+            f"vrst rst 0 pwl(0 {vdig} 0.1n {vdig} 0.15n 0 0.6n 0 0.65n {vdig})",
+            "ain [clk rst] [dclk drst] adc_ctrl",
+            f".model adc_ctrl adc_bridge in_low={0.3 * vdig:.3f} in_high={0.7 * vdig:.3f} rise_delay=1p fall_delay=1p",
+            "actrl [dclk drst] [den1 den2] ctrl",
+            '.model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=1p',
+            "aout [den1 den2] [den1a den2a] dac_ctrl",
+            f".model dac_ctrl dac_bridge out_low=0 out_high={vdig} t_rise=50p t_fall=50p",
+            "rdrv1 den1a en1 1k",
+            "rdrv2 den2a en2 1k",
+        ]
+    return lines
+
+
+def source_lines(env, data):
+    """PRBS7 through 1 + 0.3 z^-1/2, from 50 ohm, twice the received swing open-circuit."""
+    grid = np.arange(0, (len(data) + 1) * T + 1e-15, EDGE / 2)
+    received = A * (nrz(grid, data) + ECHO * nrz(grid - T / 2, data))
+    # Only the corners of the waveform, because every PWL point is a forced time step.
+    bend = np.abs(np.diff(received, 2)) > 1e-9
+    keep = np.concatenate([[True], bend, [True]])
+    points = [f"+ {time_point:.6e} {2 * value:.6e}" for time_point, value in zip(grid[keep], received[keep])]
+    return [
+        "vdata d 0 pwl(",
+        *points,
+        "+ )",
+        "bsp sp 0 v = hlevel + v(d) / 2",
+        "bsn sn 0 v = hlevel - v(d) / 2",
+        "rsp sp in_p 50",
+        "rsn sn in_n 50",
+    ]
+
+
+def nrz(time_points, data):
+    """NRZ of the symbols with linear edges of EDGE centred on the boundaries; 0 before the first."""
+    value = np.zeros_like(time_points)
+    previous = 0.0
+    for index, symbol in enumerate(data):
+        boundary = index * T
+        ramp = np.clip((time_points - boundary + EDGE / 2) / EDGE, 0, 1)
+        value += (symbol - previous) * ramp
+        previous = symbol
+    return value
+
+
+def dc_source_lines(env):
+    return ["vsp sp 0 {hlevel}", "vsn sn 0 {hlevel}", "rsp sp in_p 50", "rsn sn in_n 50"]
+
+
+# STEPS
+
+def trim(env):
+    import delay
+    os.environ.setdefault("SIGNOFF_DIR", str(env["folder"]))
+    found = delay.search(delay.environment())
+    env["cpu"] += found.get("cpu", 0.0)
+    return found["itune"]
+
+
+def operating_point(env, itune):
+    lines = lane_lines(env, itune, [env["vdd"] - 1.4] * 4, en_dc=(1, 1)) + dc_source_lines(env)
+    text = run_deck(env, "op", lines, ["op", "let wcm = v(xl.wcm)", "echo wcm_v = $&wcm"])
+    return echoed(text, "wcm_v")
+
+
+def weight_map(env, itune, wcm):
+    """DC gain from the pins to the output against each tap's differential weight, the other at zero."""
+    points = np.round(np.linspace(-0.3, 0.3, 7), 3)
+    maps = {}
+    for tap in (0, 1):
+        lines = lane_lines(env, itune, [wcm] * 4, en_dc=(1, 1)) + [
+            "vx x 0 0", "bsp sp 0 v = hlevel + v(x)", "bsn sn 0 v = hlevel - v(x)", "rsp sp in_p 50", "rsn sn in_n 50"]
+        lines = [line for line in lines if not line.startswith(f"vs_wp{tap}")] + [
+            ".param dw = 0",
+            f"vs_wp{tap}p s_wp{tap}p 0 {{{wcm} + dw / 2}}",
+            f"vs_wp{tap}n s_wp{tap}n 0 {{{wcm} - dw / 2}}",
+        ]
+        control = ["set wr_singlescale", "set wr_vecnames", f"foreach level {' '.join(f'{p:g}' for p in points)}",
+                   "  alterparam dw = $level", "  reset", "  dc vx -0.01 0.01 0.01",
+                   "  let xd = v(in_p) - v(in_n)", "  let yd = v(out_p) - v(out_n)",
+                   "  let wd = v(xl.w" + str(tap) + "_p) - v(xl.w" + str(tap) + "_n)",
+                   f"  wrdata map{tap}_$level xd yd wd", "end"]
+        run_deck(env, f"map{tap}", lines, control)
+        table = []
+        for point in points:
+            _, pin, out, weight = read_columns(env["folder"] / f"map{tap}_{point:g}", 4)
+            table.append((float(np.mean(weight)), line_fit(pin, out)[0]))
+        maps[tap] = np.array(sorted(table))
+    return maps
+
+
+def to_h(table, weight):
+    """Interpolated h of a weight voltage; outside the table it fails."""
+    if np.any(np.asarray(weight) < table[0, 0]) or np.any(np.asarray(weight) > table[-1, 0]):
+        raise BenchError("a weight lies outside the mapped range")
+    return np.interp(weight, table[:, 0], table[:, 1])
+
+
+def to_weight(table, h):
+    if not table[0, 1] < h < table[-1, 1]:
+        raise BenchError(f"h = {h} is outside the weight map")
+    return float(np.interp(h, table[:, 1], table[:, 0]))
+
+
+def npn_nodes(env):
+    """Collector, base and emitter vectors of every npn13G2 under the lane instance xl."""
+    text = env["SIGNOFF_NETLIST"]
+    cells = {}
+    for path in (Path(text), ROOT / "spice" / "aegeq_lane.spice"):
+        body = path.read_text()
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", body):
+            name = match.group(1).lower()
+            ports = match.group(2).split()
+            lines = [line.split(";")[0].split() for line in match.group(3).splitlines()
+                     if line.strip().lower().startswith("x")]
+            cells.setdefault(name, (ports, lines))
+    found = []
+
+    def walk(cell, prefix, nets):
+        ports, lines = cells[cell]
+        for words in lines:
+            words = [word for word in words if "=" not in word]
+            instance, model, nodes = words[0].lower(), words[-1].lower(), words[1:-1]
+            resolved = [nets.get(node, f"{prefix}.{node}" if node != "0" else "0") for node in nodes]
+            if model == "npn13g2":
+                found.append((f"{prefix}.{instance}", resolved[0], resolved[1], resolved[2]))
+            elif model in cells:
+                walk(model, f"{prefix}.{instance}", dict(zip(cells[model][0], resolved)))
+
+    lane_ports = cells["aegeq_lane"][0]
+    top = ["in_p", "in_n", "out_p", "out_n", "iref", "itune", "wp0p", "wp0n", "wp1p", "wp1n", "en1", "en2", "vdd", "vdig", "0"]
+    walk("aegeq_lane", "xl", dict(zip(lane_ports, top)))
+    if len(found) < 20:
+        raise BenchError(f"only {len(found)} npn13G2 found in the lane")
+    return found
+
+
+def transient(env, name, itune, wpre, data, stop, extra_save=()):
+    lines = lane_lines(env, itune, wpre) + source_lines(env, data)
+    npns = npn_nodes(env)
+    nodes = sorted({node for _, *terminals in npns for node in terminals if node != "0"})
+    save = ["out_p", "out_n", "en1", "xl.w0_p", "xl.w0_n", "xl.w1_p", "xl.w1_n", "xl.x0_p", "xl.x0_n",
+            "xl.e_p", "xl.e_n", "xl.xgrad0.b_p", "xl.xgrad0.b_n", *extra_save, *nodes]
+    control = [f"save {' '.join(dict.fromkeys(save))} vsup#branch vdigsup#branch",
+               f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+               "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name}_wave v(out_p)-v(out_n) v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) "
+               f"v(xl.x0_p)-v(xl.x0_n) v(xl.e_p)-v(xl.e_n) v(en1) v(xl.xgrad0.b_p)-v(xl.xgrad0.b_n)",
+               "let vce_hi = -10", "let vce_lo = 10", "let vcb_lo = 10"]
+    for _, collector, base, emitter in npns:
+        vce = f"v({collector})" + (f"-v({emitter})" if emitter != "0" else "")
+        vcb = f"v({collector})" + (f"-v({base})" if base != "0" else "")
+        control += [f"let vq = {vce}", "let top = vecmax(vq)", "let bottom = vecmin(vq)",
+                    f"let vr = {vcb}", "let reverse = vecmin(vr)",
+                    "if top > vce_hi", "  let vce_hi = top", "end",
+                    "if bottom < vce_lo", "  let vce_lo = bottom", "end",
+                    "if reverse < vcb_lo", "  let vcb_lo = reverse", "end"]
+    control += ["echo vce_hi_v = $&vce_hi", "echo vce_lo_v = $&vce_lo", "echo vcb_lo_v = $&vcb_lo",
+                "let pvdd = mean(-vsup#branch)", "let pvdig = mean(-vdigsup#branch)",
+                "echo ivdd_a = $&pvdd", "echo ivdig_a = $&pvdig"]
+    text = run_deck(env, name, lines, control)
+    time_points, out, w0, w1, x0, err, en1, regressor = read_columns(env["folder"] / f"{name}_wave", 8)
+    return text, {"t": time_points, "y": out / 2, "w0": w0, "w1": w1, "x0": x0 / 2, "e": err, "en1": en1,
+                  "r0": regressor}
+
+
+def release_time(wave, vdig):
+    en1 = wave["en1"]
+    falls = np.nonzero((en1[:-1] >= vdig / 2) & (en1[1:] < vdig / 2))[0]
+    if len(falls) != 1:
+        raise BenchError(f"en1 fell {len(falls)} times")
+    return float(wave["t"][falls[0]])
+
+
+def symbol_start(wave, vdig):
+    """Symbol 1 begins at the first symbol boundary after the preset switches have opened."""
+    start = np.ceil((release_time(wave, vdig) + RELEASE_DELAY) / T - 1e-6) * T
+    if start > LATEST_START:
+        raise BenchError(f"the release came late: symbol 1 would start at {start * 1e9:.2f} ns")
+    return float(start)
+
+
+def window_mean(wave, key, start, first, last):
+    start, stop = start + (first - 1) * T, start + last * T
+    mask = (wave["t"] >= start) & (wave["t"] < stop)
+    if np.count_nonzero(mask) < 10:
+        raise BenchError("too few points in the averaging window")
+    return float(np.mean(wave[key][mask]))
+
+
+def noise(env, itune, wcm, weights):
+    wpre = [wcm + weights[0] / 2, wcm - weights[0] / 2, wcm + weights[1] / 2, wcm - weights[1] / 2]
+    lines = lane_lines(env, itune, wpre, en_dc=(1, 1)) + [
+        "vsp sp 0 dc {hlevel} ac 1", "vsn sn 0 {hlevel}", "rsp sp in_p 50", "rsn sn in_n 50"]
+    control = ["noise v(out_p,out_n) vsp dec 10 1e7 2e10", "setplot noise2", "echo onoise_v = $&onoise_total"]
+    text = run_deck(env, "noise", lines, control)
+    return echoed(text, "onoise_v") / 2  # single-ended equivalent, as y is
+
+
+def error_path(wave, start):
+    """Delays from x0 to x_eq, from x_eq to e, and from x0 to the tap-0 regressor, in the running lane.
+
+    The error is compared with x_eq (A^2 - x_eq^2) formed from the lane's own output, so the
+    figure is the large-signal delay that the loop sees.
+    """
+    step = 1e-12
+    grid = np.arange(start + 100 * T, start + SYMBOLS * T, step)
+    x0, out, err, regressor = (np.interp(grid, wave["t"], wave[key]) for key in ("x0", "y", "e", "r0"))
+    forward = lag(out, x0, step, 200e-12)
+    error = lag(err, out * (A**2 - out**2), step, 200e-12)
+    regressor_delay = lag(regressor, x0, step, 300e-12)
+    return forward, error, regressor_delay
+
+
+def release_step(env, itune, wcm, weights):
+    """Weight step at the release of en1 with the input held at its DC level, so nothing adapts."""
+    wpre = [wcm + weights[0] / 2, wcm - weights[0] / 2, wcm + weights[1] / 2, wcm - weights[1] / 2]
+    lines = lane_lines(env, itune, wpre) + dc_source_lines(env)
+    control = [f"save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} 9e-9 0 {STEP:.3e}",
+               "set wr_singlescale", "set wr_vecnames",
+               "wrdata release_wave v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) v(en1)"]
+    run_deck(env, "release", lines, control)
+    time_points, w0, w1, en1 = read_columns(env["folder"] / "release_wave", 4)
+    falls = np.nonzero((en1[:-1] >= env["vdig"] / 2) & (en1[1:] < env["vdig"] / 2))[0]
+    if len(falls) != 1:
+        raise BenchError(f"en1 fell {len(falls)} times in the release run")
+    moment = time_points[falls[0]]
+    steps = []
+    for weight in (w0, w1):
+        before = sample(time_points, weight, [moment - 0.2e-9])[0]
+        after = sample(time_points, weight, [moment + RELEASE_WINDOW])[0]
+        steps.append(abs(after - before))
+    return 100 * max(steps) / WEIGHT_FULL_SCALE
+
+
+def compile_ctrl(env):
+    image = env["folder"] / "ctrl.vvp"
+    result = subprocess.run(["iverilog", "-g2012", f"-Paegeq_ctrl.PRESET_CYCLES={PRESET_CYCLES}", "-o", str(image),
+                             str(ROOT / "rtl" / "aegeq_ctrl.sv")], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed: " + result.stderr)
+
+
+def main():
+    env = environment()
+    compile_ctrl(env)
+    itune = trim(env)
+    wcm = operating_point(env, itune)
+    maps = weight_map(env, itune, wcm)
+
+    data = prbs7(int(round(LATEST_START / T)) + SYMBOLS + MARGIN + 1)
+    stop = LATEST_START + (SYMBOLS + MARGIN) * T
+
+    # PRE-RUN FROM THE RESET PRESET
+    w0_reset = to_weight(maps[0], 0.5)
+    w1_reset = to_weight(maps[1], 0.0)
+    wpre = [wcm + w0_reset / 2, wcm - w0_reset / 2, wcm + w1_reset / 2, wcm - w1_reset / 2]
+    _, pre = transient(env, "prerun", itune, wpre, data, stop)
+    start = symbol_start(pre, env["vdig"])
+    sent = data[int(round(start / T)):]
+    converged = [window_mean(pre, key, start, SYMBOLS - 99, SYMBOLS) for key in ("w0", "w1")]
+    phase, lag, pre_evm = best_phase(pre["t"], pre["y"], sent, start, T, A, SYMBOLS - 99, SYMBOLS)
+    h0 = float(to_h(maps[0], converged[0]))
+    h1 = float(to_h(maps[1], converged[1]))
+
+    # EVM RUN FROM HALF THE CONVERGED WEIGHTS
+    half = [weight / 2 for weight in converged]
+    wpre = [wcm + half[0] / 2, wcm - half[0] / 2, wcm + half[1] / 2, wcm - half[1] / 2]
+    text, run = transient(env, "evmrun", itune, wpre, data, stop)
+    if abs(symbol_start(run, env["vdig"]) - start) > T / 2:
+        raise BenchError("the two runs released at different symbols")
+    raw_evm = evm(run["t"], run["y"], sent, start, T, phase, A, SYMBOLS - 99, SYMBOLS, lag)
+    noise_rms = noise(env, itune, wcm, converged)
+    settle = []
+    for key, table, final in (("w0", maps[0], h0), ("w1", maps[1], h1)):
+        at = window_mean(run, key, start, SETTLE_SYMBOL - 5, SETTLE_SYMBOL + 5)
+        settle.append(abs(float(to_h(table, at)) - final))
+    power = env["vdd"] * echoed(text, "ivdd_a") + env["vdig"] * echoed(text, "ivdig_a")
+
+    print(f"itune_ua = {itune * 1e6:.2f}")
+    print(f"wcm_v = {wcm:.4f}")
+    print(f"h0 = {h0:.4f}")
+    print(f"h1 = {h1:.4f}")
+    print(f"h1_over_h0 = {h1 / h0:.4f}")
+    print(f"prerun_evm_pct = {100 * pre_evm:.3f}")
+    print(f"phase_ps = {phase * 1e12:.1f}")
+    print(f"lag_symbols = {lag}")
+    print(f"noise_uv = {noise_rms * 1e6:.1f}")
+    print(f"evm_raw_pct = {100 * raw_evm:.3f}")
+    print(f"evm_pct = {100 * with_noise(raw_evm, noise_rms, A):.3f}")
+    print(f"settle_pct = {100 * max(settle) / abs(h0):.3f}")
+    print(f"release_step_pct = {release_step(env, itune, wcm, half):.3f}")
+    forward, error, regressor_delay = error_path(run, start)
+    print(f"forward_delay_ps = {forward * 1e12:.2f}")
+    print(f"path_delay_ps = {(forward + error) * 1e12:.2f}")
+    print(f"align_ps = {(forward + error - regressor_delay) * 1e12:.2f}")
+    print(f"vce_max_v = {echoed(text, 'vce_hi_v'):.4f}")
+    print(f"vce_min_v = {echoed(text, 'vce_lo_v'):.4f}")
+    print(f"vcb_min_v = {echoed(text, 'vcb_lo_v'):.4f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"cpu_s = {env['cpu']:.1f}")
+    np.savez(env["folder"] / "lane_waves.npz", t=run["t"], y=run["y"], w0=run["w0"], w1=run["w1"], sent=sent,
+             start=start, period=T, phase=phase, lag=lag, pre_w0=pre["w0"], pre_w1=pre["w1"], pre_t=pre["t"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"lane bench: {error}")
