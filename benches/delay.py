@@ -26,10 +26,10 @@ SWING = 0.13           # 1.3 A single-ended at the cell input
 # The npn13G2 thermal network has a time constant near 5 ns, and ngspice's AC analysis gives its
 # small-signal effect with the wrong sign, so the reported delay comes from a transient. Tones sit
 # every 50 MHz, the window holds one period of the lowest, and the tones ramp in over RAMP and then
-# settle for six thermal time constants before it.
+# settle for three thermal time constants before it.
 SPACING = 50e6
 RAMP = 5e-9
-SETTLE = 30e-9
+SETTLE = 20e-9
 WINDOW = 20e-9
 STEP = 2e-12
 TONE = 0.4e-3          # each tone at the open-circuit source, single-ended
@@ -234,21 +234,19 @@ def measure_dc(env, itune, devices, hlevel):
     return {"lin_err_pct": linearity, "vce_max": max(vce), "vcb_min": min(vcb), "cpu": cpu}
 
 
-def search(env):
-    """Secant steps on itune, bracketed inside the pin range, for a mean delay of 50 ps.
+def ac_search(env, target, results):
+    """Secant steps on itune by AC, bracketed inside the pin range, for a mean delay of target.
 
-    Returns a dict with the chosen itune, whether it meets the target, the CPU seconds spent and
-    the figures at every itune tried.
+    Every itune tried is added to results, and one already there is not simulated again.
     """
-    results = {}
     cpu = 0.0
 
     def evaluate(itune):
         nonlocal cpu
-        result = measure_ac(env, itune, f"ac_{len(results):02d}")
-        cpu += result["cpu"]
-        results[itune] = result
-        return result["mean"] - TARGET
+        if itune not in results:
+            results[itune] = measure_ac(env, itune, f"ac_{len(results):02d}")
+            cpu += results[itune]["cpu"]
+        return results[itune]["mean"] - target
 
     low, high = ITUNE_MIN, ITUNE_MAX
     error_low, error_high = evaluate(low), evaluate(high)
@@ -265,8 +263,36 @@ def search(env):
             else:
                 high, error_high = guess, error
 
-    best = min(results, key=lambda itune: abs(results[itune]["mean"] - TARGET))
-    return {"itune": best, "found": abs(results[best]["mean"] - TARGET) < TOLERANCE, "cpu": cpu, "results": results}
+    best = min(results, key=lambda itune: abs(results[itune]["mean"] - target))
+    return best, cpu
+
+
+def search(env):
+    """Trim itune for a mean delay of 50 ps, steered by AC and judged by the multi-tone transient.
+
+    When the transient mean misses 50 ps by more than TRAN_TOLERANCE, the AC target moves by the
+    miss and the search runs again, at most MAX_TRAN transients in all. Returns a dict with the chosen
+    itune, whether it meets the target, the CPU seconds spent, the AC figures at every itune tried
+    and the transient at the chosen itune.
+    """
+    results = {}
+    target = TARGET
+    cpu = 0.0
+    transients = {}
+    for count in range(MAX_TRAN):
+        itune, spent = ac_search(env, target, results)
+        cpu += spent
+        if itune not in transients:
+            transients[itune] = measure_tran(env, itune, f"tran_{count}")
+            cpu += transients[itune]["cpu"]
+        miss = transients[itune]["mean"] - TARGET
+        if abs(miss) <= TRAN_TOLERANCE:
+            break
+        target -= miss
+
+    best = min(transients, key=lambda itune: abs(transients[itune]["mean"] - TARGET))
+    return {"itune": best, "found": abs(transients[best]["mean"] - TARGET) <= TRAN_TOLERANCE, "cpu": cpu,
+            "results": results, "tran": transients[best]}
 
 
 def main():
@@ -275,21 +301,28 @@ def main():
     devices = npn_terminals(env["SIGNOFF_NETLIST"])
 
     found = search(env)
-    best, results = found["itune"], found["results"]
-    chosen = results[best]
+    best, results, tran = found["itune"], found["results"], found["tran"]
+    ac = results[best]
     dc = measure_dc(env, best, devices, vdd - 0.2)
     cpu = found["cpu"] + dc["cpu"]
 
+    # Delay figures are from the transient. The AC ripple is printed beside it for comparison, and
+    # the tune range is from AC, where the thermal error moves the mean by well under 1 ps.
     if not found["found"]:
         print(f"note: no itune in {ITUNE_MIN * 1e6:.0f} to {ITUNE_MAX * 1e6:.0f} uA reaches 50 ps; closest figures follow")
-    print(f"gd_mean_ps = {chosen['mean'] * 1e12:.3f}")
-    print(f"gd_ripple_ps = {chosen['ripple'] * 1e12:.3f}")
+    print(f"gd_mean_ps = {tran['mean'] * 1e12:.3f}")
+    print(f"gd_ripple_ps = {tran['ripple'] * 1e12:.3f}")
+    print(f"gd_ripple_ac_ps = {ac['ripple'] * 1e12:.3f}")
+    print(f"gd_mean_ac_ps = {ac['mean'] * 1e12:.3f}")
+    low = int(np.argmin(np.abs(tran["freq"] - FMIN)))
+    print(f"gd_low_ps = {tran['delay'][low] * 1e12:.3f}")
+    print(f"gd_high_ps = {tran['delay'][-1] * 1e12:.3f}")
     print(f"itune_ua = {best * 1e6:.2f}")
     print(f"gd_tune_min_ps = {results[ITUNE_MIN]['mean'] * 1e12:.3f}")
     print(f"gd_tune_max_ps = {results[ITUNE_MAX]['mean'] * 1e12:.3f}")
-    print(f"gain_db = {chosen['gain_db']:.3f}")
+    print(f"gain_db = {20 * np.log10(abs(tran['transfer'][low])):.3f}")
     print(f"lin_err_pct = {dc['lin_err_pct']:.3f}")
-    print(f"icell_ma = {chosen['icell'] * 1e3:.3f}")
+    print(f"icell_ma = {ac['icell'] * 1e3:.3f}")
     print(f"vce_max_v = {dc['vce_max']:.3f}")
     print(f"vcb_min_v = {dc['vcb_min']:.3f}")
     print(f"cpu_s = {cpu:.2f}")

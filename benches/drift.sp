@@ -30,15 +30,18 @@ rr1p rs_p r1_p 160
 rr1n rs_n r1_n 160
 
 * BOTH WEIGHTS
-* Outputs held at wcm, so the source currents are the OTA currents into C_int.
+* Outputs held at a copy of wcm, so the source currents are the OTA currents into C_int. A direct
+* tie would push both OTAs' output currents into the wcm follower, and the operating point then
+* fails at 0 C.
 xgrad0 e_p e_n r0_p r0_n g0_p g0_n nb pb vdd 0 aegeq_gradmul
 xgrad1 e_p e_n r1_p r1_n g1_p g1_n nb pb vdd 0 aegeq_gradmul
 xint0 g0_p g0_n w0_p w0_n wcm wcm 0 0 wcm nb pb vdd vdig 0 aegeq_integ
 xint1 g1_p g1_n w1_p w1_n wcm wcm 0 0 wcm nb pb vdd vdig 0 aegeq_integ
-vw0p w0_p wcm 0
-vw0n w0_n wcm 0
-vw1p w1_p wcm 0
-vw1n w1_n wcm 0
+ehold hold 0 wcm 0 1
+vw0p w0_p hold 0
+vw0n w0_n hold 0
+vw1p w1_p hold 0
+vw1n w1_n hold 0
 
 .control
 set num_threads=1
@@ -107,8 +110,13 @@ else
   let ok = 0
 end
 let fs_ua = 1e6 * min(abs($i0_fs), abs($i1_fs))
+let zero_pct = 100 * max(abs($i0_zero) / abs($i0_fs), abs($i1_zero) / abs($i1_fs))
+let chop_pct = 100 * max(abs($i0_plus + $i0_minus) / 2 / abs($i0_fs), abs($i1_plus + $i1_minus) / 2 / abs($i1_fs))
 echo "full_scale_ua = $&fs_ua"
+echo "zero_pct = $&zero_pct"
+echo "chop_pct = $&chop_pct"
 echo "rate_pct = $&rate_pct"
 echo "ok = $&ok"
+rusage all
 .endc
 .end

@@ -76,5 +76,6 @@ let delay = -deriv(phase) / (2 * pi)
 meas ac delay_mean avg delay from=0.2g to=3g
 let errgen_delay_ps = 1e12 * delay_mean
 echo "errgen_delay_ps = $&errgen_delay_ps"
+rusage all
 .endc
 .end

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure.evm import best_phase, evm, prbs7, sample, with_noise  # noqa: E402
-from measure.timing import lag  # noqa: E402
+from measure.group_delay import band_stats, group_delay, read_wrdata  # noqa: E402
 from measure.transfer import line_fit, read_columns  # noqa: E402
 
 A = 0.1                 # specification amplitude, single-ended
@@ -183,13 +183,14 @@ def trim(env):
 
 def operating_point(env, itune):
     lines = lane_lines(env, itune, [env["vdd"] - 1.4] * 4, en_dc=(1, 1)) + dc_source_lines(env)
-    text = run_deck(env, "op", lines, ["op", "let wcm = v(xl.wcm)", "echo wcm_v = $&wcm"])
+    # A 1 Tohm shunt on every node, because the wcm follower's self-heating can stall the cold DC solve.
+    text = run_deck(env, "op", lines, ["option rshunt=1e12", "op", "let wcm = v(xl.wcm)", "echo wcm_v = $&wcm"])
     return echoed(text, "wcm_v")
 
 
 def weight_map(env, itune, wcm):
     """DC gain from the pins to the output against each tap's differential weight, the other at zero."""
-    points = np.round(np.linspace(-0.3, 0.3, 7), 3)
+    points = np.round(np.linspace(-0.45, 0.45, 9), 3)
     maps = {}
     for tap in (0, 1):
         lines = lane_lines(env, itune, [wcm] * 4, en_dc=(1, 1)) + [
@@ -199,7 +200,7 @@ def weight_map(env, itune, wcm):
             f"vs_wp{tap}p s_wp{tap}p 0 {{{wcm} + dw / 2}}",
             f"vs_wp{tap}n s_wp{tap}n 0 {{{wcm} - dw / 2}}",
         ]
-        control = ["set wr_singlescale", "set wr_vecnames", f"foreach level {' '.join(f'{p:g}' for p in points)}",
+        control = ["option rshunt=1e12", "set wr_singlescale", "set wr_vecnames", f"foreach level {' '.join(f'{p:g}' for p in points)}",
                    "  alterparam dw = $level", "  reset", "  dc vx -0.01 0.01 0.01",
                    "  let xd = v(in_p) - v(in_n)", "  let yd = v(out_p) - v(out_n)",
                    "  let wd = v(xl.w" + str(tap) + "_p) - v(xl.w" + str(tap) + "_n)",
@@ -264,28 +265,27 @@ def transient(env, name, itune, wpre, data, stop, extra_save=()):
     npns = npn_nodes(env)
     nodes = sorted({node for _, *terminals in npns for node in terminals if node != "0"})
     save = ["out_p", "out_n", "en1", "xl.w0_p", "xl.w0_n", "xl.w1_p", "xl.w1_n", "xl.x0_p", "xl.x0_n",
-            "xl.e_p", "xl.e_n", "xl.xgrad0.b_p", "xl.xgrad0.b_n", *extra_save, *nodes]
+            "xl.e_p", "xl.e_n", *extra_save, *nodes]
     control = [f"save {' '.join(dict.fromkeys(save))} vsup#branch vdigsup#branch",
                f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_wave v(out_p)-v(out_n) v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) "
-               f"v(xl.x0_p)-v(xl.x0_n) v(xl.e_p)-v(xl.e_n) v(en1) v(xl.xgrad0.b_p)-v(xl.xgrad0.b_n)",
+               f"v(xl.x0_p)-v(xl.x0_n) v(xl.e_p)-v(xl.e_n) v(en1)",
                "let vce_hi = -10", "let vce_lo = 10", "let vcb_lo = 10"]
-    for _, collector, base, emitter in npns:
+    for device, collector, base, emitter in npns:
         vce = f"v({collector})" + (f"-v({emitter})" if emitter != "0" else "")
         vcb = f"v({collector})" + (f"-v({base})" if base != "0" else "")
         control += [f"let vq = {vce}", "let top = vecmax(vq)", "let bottom = vecmin(vq)",
                     f"let vr = {vcb}", "let reverse = vecmin(vr)",
                     "if top > vce_hi", "  let vce_hi = top", "end",
                     "if bottom < vce_lo", "  let vce_lo = bottom", "end",
-                    "if reverse < vcb_lo", "  let vcb_lo = reverse", "end"]
-    control += ["echo vce_hi_v = $&vce_hi", "echo vce_lo_v = $&vce_lo", "echo vcb_lo_v = $&vcb_lo",
+                    "if reverse < vcb_lo", "  let vcb_lo = reverse", f"  set vcb_device = {device}", "end"]
+    control += ["echo vce_hi_v = $&vce_hi", "echo vce_lo_v = $&vce_lo", "echo vcb_lo_v = $&vcb_lo", "echo lowest vcb in $vcb_device",
                 "let pvdd = mean(-vsup#branch)", "let pvdig = mean(-vdigsup#branch)",
                 "echo ivdd_a = $&pvdd", "echo ivdig_a = $&pvdig"]
     text = run_deck(env, name, lines, control)
-    time_points, out, w0, w1, x0, err, en1, regressor = read_columns(env["folder"] / f"{name}_wave", 8)
-    return text, {"t": time_points, "y": out / 2, "w0": w0, "w1": w1, "x0": x0 / 2, "e": err, "en1": en1,
-                  "r0": regressor}
+    time_points, out, w0, w1, x0, err, en1 = read_columns(env["folder"] / f"{name}_wave", 7)
+    return text, {"t": time_points, "y": out / 2, "w0": w0, "w1": w1, "x0": x0 / 2, "e": err, "en1": en1}
 
 
 def release_time(wave, vdig):
@@ -321,19 +321,25 @@ def noise(env, itune, wcm, weights):
     return echoed(text, "onoise_v") / 2  # single-ended equivalent, as y is
 
 
-def error_path(wave, start):
-    """Delays from x0 to x_eq, from x_eq to e, and from x0 to the tap-0 regressor, in the running lane.
+def alignment(env, itune, wcm, weights):
+    """Group delays from x0 to e and from x0 to tap 0's regressor at its quad, by AC at x_eq = 0.
 
-    The error is compared with x_eq (A^2 - x_eq^2) formed from the lane's own output, so the
-    figure is the large-signal delay that the loop sees.
+    The band starts at 0.5 GHz because ngspice's AC analysis gives npn13G2 self-heating the wrong
+    sign below about 1 GHz. A positive difference means the regressor arrives late.
     """
-    step = 1e-12
-    grid = np.arange(start + 100 * T, start + SYMBOLS * T, step)
-    x0, out, err, regressor = (np.interp(grid, wave["t"], wave[key]) for key in ("x0", "y", "e", "r0"))
-    forward = lag(out, x0, step, 200e-12)
-    error = lag(err, out * (A**2 - out**2), step, 200e-12)
-    regressor_delay = lag(regressor, x0, step, 300e-12)
-    return forward, error, regressor_delay
+    wpre = [wcm + weights[0] / 2, wcm - weights[0] / 2, wcm + weights[1] / 2, wcm - weights[1] / 2]
+    lines = lane_lines(env, itune, wpre, en_dc=(1, 1)) + [
+        "vsp sp 0 dc {hlevel} ac 0.5", "vsn sn 0 dc {hlevel} ac 0.5 180", "rsp sp in_p 50", "rsn sn in_n 50"]
+    control = ["ac lin 51 0.4e9 3.1e9", "set wr_singlescale",
+               "let he = (v(xl.e_p) - v(xl.e_n)) / (v(xl.x0_p) - v(xl.x0_n))",
+               "let hr = (v(xl.xgrad0.b_p) - v(xl.xgrad0.b_n)) / (v(xl.x0_p) - v(xl.x0_n))",
+               "wrdata path_e.txt he", "wrdata path_r.txt hr"]
+    run_deck(env, "path", lines, control)
+    delays = []
+    for name in ("path_e.txt", "path_r.txt"):
+        freq, response = read_wrdata(env["folder"] / name)
+        delays.append(band_stats(freq, group_delay(freq, response), 0.5e9, 3e9)[0])
+    return delays[0], delays[1]
 
 
 def release_step(env, itune, wcm, weights):
@@ -414,10 +420,9 @@ def main():
     print(f"evm_pct = {100 * with_noise(raw_evm, noise_rms, A):.3f}")
     print(f"settle_pct = {100 * max(settle) / abs(h0):.3f}")
     print(f"release_step_pct = {release_step(env, itune, wcm, half):.3f}")
-    forward, error, regressor_delay = error_path(run, start)
-    print(f"forward_delay_ps = {forward * 1e12:.2f}")
-    print(f"path_delay_ps = {(forward + error) * 1e12:.2f}")
-    print(f"align_ps = {(forward + error - regressor_delay) * 1e12:.2f}")
+    error_delay, regressor_delay = alignment(env, itune, wcm, [w0_reset, w1_reset])
+    print(f"path_delay_ps = {error_delay * 1e12:.2f}")
+    print(f"align_ps = {(regressor_delay - error_delay) * 1e12:.2f}")
     print(f"vce_max_v = {echoed(text, 'vce_hi_v'):.4f}")
     print(f"vce_min_v = {echoed(text, 'vce_lo_v'):.4f}")
     print(f"vcb_min_v = {echoed(text, 'vcb_lo_v'):.4f}")

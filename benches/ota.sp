@@ -123,6 +123,7 @@ let release_step_pct = abs(wd_after - wd_before)/0.3*100
 echo "hold_err_mv = $&hold_err_mv"
 echo "preset_settle_ns = $&preset_settle_ns"
 echo "release_step_pct = $&release_step_pct"
+rusage all
 .endc
 
 .end

@@ -53,5 +53,6 @@ foreach dwv -0.3 -0.225 -0.15 -0.075 0 0.075 0.15 0.225 0.3
   let yd = v(y_p) - v(y_n)
   wrdata tapmul_dw_$dwv xd x0d od yd
 end
+rusage all
 .endc
 .end

@@ -5,7 +5,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.dirname(__file__))
 from measure.transfer import line_deviation, line_fit, read_columns  # noqa: E402
+from deck_cpu import deck_seconds  # noqa: E402
 
 A = 0.1            # specification amplitude, single-ended
 H_SMALLEST = 0.25  # weights below this carry no usable full scale
@@ -50,6 +52,7 @@ def main():
             break
     else:
         print("w_unit_mv = nan")
+    print(f"cpu_s = {deck_seconds(folder):.2f}")
 
 
 if __name__ == "__main__":

@@ -51,14 +51,30 @@ aegeq_integ   g_p g_n w_p w_n wpre_p wpre_n en1 en2 wcm nb pb        Gm-C integr
 Loads
 -----
 
-Each block is simulated with the load that it sees in the lane.
+Each block is simulated with the load that it sees in the lane. Every delay cell output carries
+one delay cell input, one tap multiplier data input and one gradient multiplier regressor input,
+real or dummy, so the three delay cells see equal loads and keep equal delays.
 
 ============= =============================================================================
 node          load in the lane
 ============= =============================================================================
 x0            delay A input, tap multiplier 0 data input
-x1            delay B input, tap multiplier 1 data input, gradient multiplier 0 regressor input
-x2            dummy load (a delay cell input and a tap multiplier data input), gradient
-              multiplier 1 regressor input
-x_eq          out_p and out_n (a tap multiplier data input and 50 fF per side), error generator
+x1            delay B input, tap multiplier 1 data input, dummy gradient multiplier input
+x2            delay C input, gradient multiplier 0 regressor input, dummy tap multiplier input
+x3            gradient multiplier 1 regressor input, dummy tap multiplier and delay inputs
+x_eq          out_p and out_n (a tap multiplier data input and 50 fF per side), error core
 ============= =============================================================================
+
+Error-path timing
+-----------------
+
+The path from x0 to e lasts about 110 ps at tt (x0 to x_eq about 45 ps, the error core about
+60 ps), which is longer than the T/2 that the plan assumed. Tap 0 therefore takes its regressor
+from x2 and tap 1 from x3, the output of a third delay cell, and each gradient multiplier delays
+its regressor a little more (tau_c) in an NMOS buffer at its input. The buffer's gate resistors
+and drain loads form two poles, and it presents the delay line with a flat 2 kohm differential
+load like a tap multiplier's attenuator.
+
+The loop's tolerance to this timing is one-sided. A regressor that arrives early lets the loop
+settle on a wrong tap-1 solution, while one that arrives up to about 125 ps late still converges
+to the equalizing weights. The lane bench holds the regressor between 10 and 100 ps late of e.

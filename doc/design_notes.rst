@@ -44,6 +44,53 @@ Delay cell
   error. The delay bench takes its figures from a transient for that reason.
 - With every stage at unity gain the collectors swung 0.26 V below their bases at 1.3 A. The
   first stage runs at lower gain and the last at higher gain.
+- Emitter varactors on the tune line, meant to make the peaking zeros follow the trim, lost
+  capacitance as itune rose and doubled the droop at tt. Fixed 20 fF MIM zeros stay.
+- Without emitter zeros the fixed delay of five stages was 81 ps at the lowest itune, and six
+  stages of one unit a side doubled the thermal dip. Five stages with zeros in stages 1 and 3
+  stay.
+- The self-heating dip at 0.1 GHz is now cancelled by a 150 kohm, 33 fF network across the first
+  stage's emitters. Stronger networks fixed the ss corners but overshot at ff_cold, because the
+  rhigh resistor moves 25% at its corners.
+
+Delay ripple attempts
+---------------------
+
+The row delay_ripple (4 ps) is still missed. Each attempt was run at all five corners.
+
+========= ============================================================ ===========================
+attempt   design                                                       worst ripple
+========= ============================================================ ===========================
+1         five CE stages, split sinks, varactors on every collector    18.4 ps (AC)
+2         shared tails, 20 fF emitter zeros in stages 1 and 3          13.9 ps (AC), 6.5 ps
+                                                                       (transient) at ff_cold
+3         as 2, with a thermal compensation network in stage 1         7.2 ps (transient) at
+                                                                       ff_cold
+========= ============================================================ ===========================
+
+What remains is a tilt over corners. The trim moves the slow collector poles, which shifts the
+delay at low frequency but hardly at 5 GHz, while the peaking zeros are fixed. The ff corners
+then fall from 55 to 45 ps across the band and the ss corners rise from 46 to 54 ps. Faster
+stages, or zeros that follow the trim without losing tune range, are the next step.
+
+Drift attempts
+--------------
+
+The row drift (38 of 40 samples under 3%) is still missed. The binding term is the static offset
+of the gradient multiplier's quad with the regressor at zero, which the data does not chop,
+followed by the integrator OTA's input offset.
+
+========= ============================================================ ===========================
+attempt   gradient multiplier                                          samples under 3%
+========= ============================================================ ===========================
+1         16 units a side, undegenerated quad, 0.8 mA pair             one sample run, 3.04%
+2         16 units a group with 1 kohm emitter resistors, 0.2 mA pair  37 of 40 (worst 4.23%)
+3         as 2, with an NMOS regressor buffer of gain 1.25             33 of 40 (worst 3.94%)
+========= ============================================================ ===========================
+
+A larger regressor swing raised the full-scale rate by only 15%, because the quad compresses
+near full switching, while the offset at zero regressor did not shrink. More quad units or more
+quad current are the levers left, and both cost simulation time and power.
 
 Error generator
 ---------------
@@ -60,10 +107,19 @@ Lane and benches
 ----------------
 
 - In the first closed loop h1 grew alongside h0 instead of going negative. The error path from
-  x0 to e takes 105 ps, not the planned T/2, so x2 lined up with tap 0's error and tap 1 adapted
-  like tap 0. The gradient multipliers now delay their regressors by the difference, as the
-  error-path compensation of All-Analog Adaptive Equalizer for Coherent Data Center
-  Interconnects, Section III-A.
+  x0 to e takes about 110 ps, not the planned T/2, so the delay line's taps arrived early as
+  regressors. A regressor delay (tau_c) was then built into the gradient multipliers, first as an
+  RC ladder, which sagged the delay line's gain with frequency, and then as an NMOS buffer.
+- With the buffer in place the loop still settled at h1 / h0 = +0.38. Its two poles near 1.6 GHz
+  band-limit the regressor so much that a behavioural model lands on the same wrong fixed point.
+  Taking the regressors one T/2 later, from x2 and x3 of a third delay cell, turned h1 towards
+  negative in the lane.
+- With x2 and x3 as regressors the lane at tt still ends its 300-symbol pre-run at h1 / h0 =
+  +0.32 and its EVM run at 25.4%. A 100 ns run shows h1 turning negative only after about 800
+  symbols, and the weights wander with a period of about two PRBS7 cycles. A buffer with less
+  regressor delay (gate resistors cut from 2.5 kohm to 190 ohm) settled at h1 > 0 again, so the
+  loop wants its regressors later than the AC alignment suggests, probably because the squarer's
+  path is slower than the linear path that the AC figure sees. This is open.
 - A PWL source on a 10 ps grid forced a time step every 10 ps. Keeping only the waveform's
   corners halved the lane's CPU time.
 - ngspice's adc_bridge and d_cosim default to 1 ns of delay each, which moved the enables by

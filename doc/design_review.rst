@@ -121,8 +121,11 @@ Second review
      - With the second integrator dead, CMA settles at h0 = 0.79 and the EVM rows pass while
        nothing is equalised.
      - serious
-     - Held. The converged h1 / h0 is gated.
-     - Row h1_ratio (-0.35 to -0.20) at every corner.
+     - Held. The converged h1 / h0 is gated. The range comes from a behavioural model of the loop
+       with the lane's measured forward response: -0.235 with ideal blocks, -0.34 to -0.42 with
+       the band limit of the built path, and down to -0.61 in the fuller models. The gate sits
+       outside that spread and well away from a dead (0) or wrong-signed tap.
+     - Row h1_ratio (-0.65 to -0.15) at every corner.
    * - R2-3
      - Follower outputs at M cannot drive the gradient quads, which need their bases at H.
      - serious
@@ -137,3 +140,69 @@ Second review
      - Held. Full scale is the error generator's simulated peak output for x_eq between 0 and A at
        2.25 V and 0 C, computed in the drift deck itself.
      - Drift bench (row drift).
+
+Review of the regressor delay
+-----------------------------
+
+The built error path from x0 to e lasts 105 to 130 ps at tt, not the planned T/2, so the delay
+line's taps alone arrive early as regressors, and the first closed loop adapted h1 positive. The
+change puts a regressor delay in front of each gradient multiplier's quad. It was reviewed in the
+same way as the plan, by a reader with no part in it, using AC runs of the lane, the delay bench
+and a behavioural model of the loop built from the lane's measured responses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - RD-1
+     - A passive RC ladder on the delay line falls from kilohms at DC to 1 to 2 kohm at high
+       frequency, so x1's gain sags with frequency and the delay cell's ripple rises from 4.3 ps
+       to 10 to 19 ps.
+     - serious
+     - A buffer stage at the gradient multiplier's input isolates the delay line, and its load
+       network carries the delay.
+     - Delay bench with the gradient multiplier as load (row delay_ripple).
+   * - RD-2
+     - One RC pole of 65 ps loses 3 to 7 dB at 2.5 to 5 GHz and slows the weights' slow mode by
+       1.4 to 2 times against an ideal delay.
+     - serious
+     - A buffered delay with gain, and the settle row to show the result.
+     - Lane ``settle_pct`` (row settle).
+   * - RD-3
+     - An alignment taken from correlation peaks in the running lane moves with h1 / h0, and at
+       convergence the error's correlation peak falls under 0.3, so the figure wanders or fails.
+     - serious
+     - Alignment by AC at x_eq = 0 with the weights at the reset preset, over 0.5 to 3 GHz.
+     - Lane ``align_ps`` (row regressor_align).
+   * - RD-4
+     - The loop's timing tolerance is one-sided. Regressors early by 0 to 25 ps make it converge
+       to a stable tap-1 solution (h0 near -0.1, h1 near +0.9), while late ones hold to +125 ps,
+       so a symmetric gate is the wrong shape.
+     - moderate
+     - Aim about 50 ps late and gate 10 to 100 ps late.
+     - Row regressor_align (10 to 100 ps).
+   * - RD-5
+     - In the reference design's terms this is the regressor-side delay (tau_c), while tau_e
+       delays the linear x_eq factor inside the error generator, which has its own 18 ps skew
+       between its linear and squared paths.
+     - minor
+     - Named tau_c. The error generator's internal skew is left as it is, because its transfer
+       bench shows the zero crossing within 1% at tt.
+     - Error generator bench (row errgen_zero).
+
+Two cases held in the review: at the same delay an RC ladder changes the fixed point by at most
+0.011 in h1 / h0 and 1.5 points of EVM against an ideal delay, and the ladder's corner tracking
+leaves the alignment within 13 ps of its tt value at ss_hot and ff_cold. The review estimated
+that a third delay cell would take the lane over its 100 mW limit.
+
+After the review the buffered regressor (RD-1, RD-2) was built and gated (RD-3, RD-4), yet the
+lane at tt still settled with h1 / h0 = +0.38. A behavioural model with the buffer's measured
+band limit reproduced that wrong fixed point, and a lane run with the regressors taken one T/2
+later, from x2 and x3, turned h1 towards negative. The delay cells had meanwhile dropped to about
+3.8 mA each, so a third cell fits: the lane draws about 96 mW at tt. The third cell is now in the
+lane. That later step was reviewed only by these runs, not by a reader with no part in it.

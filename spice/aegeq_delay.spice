@@ -11,6 +11,11 @@ xc_tune vc vdd cap_cmim w=10u l=10u   ; holds vc against common-mode kick
 * Every stage has one tail for both emitters, so the sink's drain capacitance sits in the
 * common mode and adds no zero. The delay is shaped instead by two emitter capacitors (stages 1
 * and 3), whose zeros cancel the fall of the five collector poles up to 5 GHz.
+* Self-heating raises the low-frequency gain of the chain by about 1.5 percent, with the 5 ns
+* time constant of the npn13G2 thermal network, and so pulls the delay near 0.1 GHz down by about
+* 5 ps. xr_x1 and xc_x1 lift the gain above 30 MHz by the same share to cancel it. Note that
+* ngspice's AC analysis shows self-heating with the wrong sign, so this network only reads right
+* in a transient.
 xq1_p0 c1_n a_p e1_p vss npn13G2 Nx=1   ; 0.3 mA a side, two units
 xq1_n0 c1_p a_n e1_n vss npn13G2 Nx=1
 xq1_p1 c1_n a_p e1_p vss npn13G2 Nx=1
@@ -19,6 +24,8 @@ xr_e1p e1_p t1 vss rppd w=1u l=4.211u b=0   ; 1.15 kohm a side, gain 0.55 keeps 
 xr_e1n e1_n t1 vss rppd w=1u l=4.211u b=0
 xn_t1 t1 nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=6   ; 0.6 mA tail
 xc_e1 e1_p e1_n cap_cmim w=3.65u l=3.65u   ; 20 fF, zero near 46 ps
+xr_x1 e1_p m1 vss rhigh w=0.5u l=50.735u b=0   ; 150 kohm, about 1.5 percent of the degeneration
+xc_x1 m1 e1_n cap_cmim w=4.69u l=4.69u   ; 33 fF, 5 ns with xr_x1
 xr_l1p vdd c1_p vss rppd w=1u l=2.324u b=0   ; 667 ohm, 0.2 V at 0.3 mA puts the collector at H
 xv_1p vc c1_p vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u   ; n-well varactor, VGW under 1.5 V
 xcw_1p c1_p vss cparasitic c=3f
@@ -75,16 +82,14 @@ xcw_4n c4_n vss cparasitic c=3f
 * STAGE 5, OUTPUT
 * Gain is made up here because stage 1 runs at 0.55, so that no collector falls more than
 * 0.2 V under its base at 1.3 A.
-xq5_p0 x_n c4_p e5_p vss npn13G2 Nx=1   ; four units a side halve the self-heating of the output pair
+xq5_p0 x_n c4_p e5_p vss npn13G2 Nx=1   ; three units a side, less Miller load on c4 than four
 xq5_n0 x_p c4_n e5_n vss npn13G2 Nx=1
 xq5_p1 x_n c4_p e5_p vss npn13G2 Nx=1
 xq5_n1 x_p c4_n e5_n vss npn13G2 Nx=1
 xq5_p2 x_n c4_p e5_p vss npn13G2 Nx=1
 xq5_n2 x_p c4_n e5_n vss npn13G2 Nx=1
-xq5_p3 x_n c4_p e5_p vss npn13G2 Nx=1
-xq5_n3 x_p c4_n e5_n vss npn13G2 Nx=1
-xr_e5p e5_p t5 vss rppd w=2u l=0.578u b=0   ; 110 ohm a side, gain about 1.8 into the lane loads
-xr_e5n e5_n t5 vss rppd w=2u l=0.578u b=0
+xr_e5p e5_p t5 vss rppd w=2u l=0.695u b=0   ; 125 ohm a side, gain about 1.7 into the lane loads
+xr_e5n e5_n t5 vss rppd w=2u l=0.695u b=0
 xn_t5 t5 nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=8   ; 0.8 mA tail
 xr_l5p vdd x_p vss rppd w=1u l=1.672u b=0   ; 500 ohm, 0.2 V at 0.4 mA
 xv_5p vc x_p vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u

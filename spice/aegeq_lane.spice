@@ -4,20 +4,36 @@
 xbias iref itune nb pb ntune wcm vdd vss aegeq_bias
 
 * DELAY LINE
+* Delay C only times tap 1's regressor. Every cell output carries one delay input, one tap
+* multiplier input and one gradient multiplier input, real or dummy, so the three cells match.
 xin in_p in_n x0_p x0_n nb vdd vss aegeq_input
 xdla x0_p x0_n x1_p x1_n x1f_p x1f_n ntune nb vdd vss aegeq_delay
 xdlb x1_p x1_n x2_p x2_n x2f_p x2f_n ntune nb vdd vss aegeq_delay
+xdlc x2_p x2_n x3_p x3_n x3f_p x3f_n ntune nb vdd vss aegeq_delay
 
-* DUMMY LOAD ON X2
-* Delay A sees delay B and a tap multiplier, so x2 gets a copy of the tap multiplier's attenuator
-* and the delay input's 7 fF. This keeps the two cells' delays equal without 9 mA of dummy cells.
-xr_dsp x2_p dm_p vss rppd w=1u l=3.08u b=0
-xr_dsn x2_n dm_n vss rppd w=1u l=3.08u b=0
-xr_dsh dm_p dm_n vss rppd w=2u l=1.91u b=0
-xc_dmp dm_p vss cap_cmim w=5u l=5u                                           ; 38 fF, quad base load
-xc_dmn dm_n vss cap_cmim w=5u l=5u
-xc_dxp x2_p vss cap_cmim w=2.2u l=2.2u                                       ; 7 fF, delay input
-xc_dxn x2_n vss cap_cmim w=2.2u l=2.2u
+* DUMMY LOADS
+* x1: a gradient multiplier's input (its 2 kohm shunt and gate resistors into the buffer's gates)
+xr_g1sh x1_p x1_n vss rppd w=1u l=7.423u b=0
+xr_g1p x1_p dg1_p vss rppd w=1u l=9.346u b=0
+xr_g1n x1_n dg1_n vss rppd w=1u l=9.346u b=0
+xc_g1p dg1_p vss cap_cmim w=4.5u l=4.5u                                      ; 30 fF, buffer gate
+xc_g1n dg1_n vss cap_cmim w=4.5u l=4.5u
+
+* x2: a tap multiplier's attenuator and its quad's base load
+xr_t2sp x2_p dt2_p vss rppd w=1u l=3.08u b=0
+xr_t2sn x2_n dt2_n vss rppd w=1u l=3.08u b=0
+xr_t2sh dt2_p dt2_n vss rppd w=2u l=1.91u b=0
+xc_t2p dt2_p vss cap_cmim w=5u l=5u                                          ; 38 fF, quad base load
+xc_t2n dt2_n vss cap_cmim w=5u l=5u
+
+* x3: a tap multiplier's attenuator and a delay cell's input
+xr_t3sp x3_p dt3_p vss rppd w=1u l=3.08u b=0
+xr_t3sn x3_n dt3_n vss rppd w=1u l=3.08u b=0
+xr_t3sh dt3_p dt3_n vss rppd w=2u l=1.91u b=0
+xc_t3p dt3_p vss cap_cmim w=5u l=5u
+xc_t3n dt3_n vss cap_cmim w=5u l=5u
+xc_d3p x3_p vss cap_cmim w=2.2u l=2.2u                                       ; 7 fF, delay input
+xc_d3n x3_n vss cap_cmim w=2.2u l=2.2u
 
 * TAPS AND SUM
 xtap0 x0_p x0_n w0_p w0_n o_p o_n nb pb vdd vss aegeq_tapmul
@@ -25,10 +41,11 @@ xtap1 x1_p x1_n w1_p w1_n o_p o_n nb pb vdd vss aegeq_tapmul
 xadd o_p o_n out_p out_n nb vdd vss aegeq_adder
 
 * ERROR AND GRADIENTS
-* x_eq reaches e about T/2 after x0, so x1 and x2 line up with e as the regressors.
+* e reaches the gradient multipliers about 110 ps after x0, so tap 0 takes x2 and tap 1 takes x3,
+* each further delayed inside the gradient multiplier so that it lands late of e.
 xerr out_p out_n e_p e_n nb pb vdd vss aegeq_errcore
-xgrad0 e_p e_n x1_p x1_n g0_p g0_n nb pb vdd vss aegeq_gradmul
-xgrad1 e_p e_n x2_p x2_n g1_p g1_n nb pb vdd vss aegeq_gradmul
+xgrad0 e_p e_n x2_p x2_n g0_p g0_n nb pb vdd vss aegeq_gradmul
+xgrad1 e_p e_n x3_p x3_n g1_p g1_n nb pb vdd vss aegeq_gradmul
 
 * WEIGHT INTEGRATORS
 xint0 g0_p g0_n w0_p w0_n wpre0_p wpre0_n en1 en2 wcm nb pb vdd vdig vss aegeq_integ

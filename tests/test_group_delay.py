@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.group_delay import band_stats, group_delay, read_wrdata
+from measure.group_delay import (band_stats, group_delay, multitone_delay, read_transient, read_wrdata, schroeder_phases,
+                                 tone_amplitudes, tone_grid)
 
 FREQ = np.linspace(0.05e9, 5.1e9, 102)
 
@@ -117,7 +118,6 @@ def test_wrdata_round_trip(tmp_path):
 
 
 # MULTI-TONE TRANSIENT
-from measure.group_delay import multitone_delay, read_transient, schroeder_phases, tone_amplitudes, tone_grid  # noqa: E402
 
 SPACING = 50e6
 WINDOW = 20e-9
