@@ -120,6 +120,10 @@ Lane and benches
   regressor delay (gate resistors cut from 2.5 kohm to 190 ohm) settled at h1 > 0 again, so the
   loop wants its regressors later than the AC alignment suggests, probably because the squarer's
   path is slower than the linear path that the AC figure sees. This is open.
+- At ff_cold the lane bench's DC weight map stops with "timestep too small" on the wcm follower
+  in aegeq_bias, whose self-heating stalls the solver when cold. A 1 Tohm shunt on every node
+  did not cure it. This is open; the follower's current or a transient-based map are the next
+  things to try.
 - A PWL source on a 10 ps grid forced a time step every 10 ps. Keeping only the waveform's
   corners halved the lane's CPU time.
 - ngspice's adc_bridge and d_cosim default to 1 ns of delay each, which moved the enables by

@@ -133,8 +133,8 @@ def multitone_delay(time, stimulus, response, freq, start, length, step):
 
 
 # FILES
-def read_wrdata(path):
-    """Read an ngspice wrdata file of one complex vector: frequency, real and imaginary columns."""
+def _numeric_rows(path, width):
+    """The rows of a whitespace-separated numeric file, each of exactly `width` numbers."""
     rows = []
     with open(path) as handle:
         for line in handle:
@@ -145,9 +145,15 @@ def read_wrdata(path):
                 values = [float(x) for x in fields]
             except ValueError as error:
                 raise ValueError(f"{path}: unreadable line {line.strip()!r}") from error
-            if len(values) != 3:
-                raise ValueError(f"{path}: expected three columns, got {len(values)}")
+            if len(values) != width:
+                raise ValueError(f"{path}: expected {width} columns, got {len(values)}")
             rows.append(values)
+    return rows
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file of one complex vector: frequency, real and imaginary columns."""
+    rows = _numeric_rows(path, 3)
     if not rows:
         raise ValueError(f"{path}: no data")
     data = np.array(rows)
@@ -159,19 +165,7 @@ def read_transient(path, vectors):
 
     Each vector comes as a pair of columns (time, value); returns the time and one array a vector.
     """
-    data = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(x) for x in fields]
-            except ValueError as error:
-                raise ValueError(f"{path}: unreadable line {line.strip()!r}") from error
-            if len(values) != 2 * vectors:
-                raise ValueError(f"{path}: expected {2 * vectors} columns, got {len(values)}")
-            data.append(values)
+    data = _numeric_rows(path, 2 * vectors)
     if len(data) < 3:
         raise ValueError(f"{path}: fewer than three rows")
     data = np.array(data)

@@ -27,6 +27,16 @@ module aegeq_ctrl_tb;
     end
   endtask
 
+  // reset pulse of one clock, from a falling edge
+  task automatic reset_pulse();
+    @(negedge clk);
+    rst_n = 1'b0;
+    #1;
+    check(1'b1, 1'b1, "asynchronous reset");
+    @(negedge clk);
+    rst_n = 1'b1;
+  endtask
+
   // one release: preset held, en1 drops, en2 one clock later, both stay low
   task automatic release_sequence(input string what);
     for (cycle = 0; cycle < PRESET_CYCLES; cycle++) begin
@@ -54,28 +64,15 @@ module aegeq_ctrl_tb;
     release_sequence("first");
 
     // RESET WHILE ADAPTING
-    @(negedge clk);
-    rst_n = 1'b0;
-    #1;
-    check(1'b1, 1'b1, "asynchronous reset");
-    @(negedge clk);
-    rst_n = 1'b1;
+    reset_pulse();
     release_sequence("second");
 
     // RESET BETWEEN THE TWO RELEASES
-    @(negedge clk);
-    rst_n = 1'b0;
-    @(negedge clk);
-    rst_n = 1'b1;
+    reset_pulse();
     repeat (PRESET_CYCLES + 1) @(posedge clk);
     #1;
     check(1'b0, 1'b1, "third en1 released");
-    @(negedge clk);
-    rst_n = 1'b0;
-    #1;
-    check(1'b1, 1'b1, "reset before en2");
-    @(negedge clk);
-    rst_n = 1'b1;
+    reset_pulse();
     release_sequence("third");
 
     $display("failures = %0d", failures);

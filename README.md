@@ -48,7 +48,43 @@ lane's levels are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), made by `signoff run
+signoff/aegeq.toml` on this revision with one ngspice thread per run. Rows in **bold** miss their
+limit and stand in `signoff/pending`. CPU is per corner, or per sample for drift.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
+|---|---|---|---|---|---|---|---|
+| delay_mean (ps) | 47 to 53 | 49.98 | 49.83 | 50.00 | 49.77 | 49.68 | 143 to 200 s |
+| **delay_ripple** (ps) | at most 4 | 2.80 | 4.22 | 5.71 | 7.21 | 7.15 | (same run) |
+| itune_range (uA) | 50 to 400 | 281 | 241 | 185 | 366 | 317 | (same run) |
+| ota_gain (dB) | at least 60 | 69.5 | 67.8 | 66.4 | 70.8 | 68.7 | 18 to 20 s |
+| ota_pm (deg) | at least 60 | 72.6 | 73.1 | 74.0 | 72.0 | 73.1 | (same run) |
+| cmfb_pm (deg) | at least 45 | 66.3 | 67.6 | 67.8 | 65.9 | 66.0 | (same run) |
+| tapmul_linearity (%) | at most 5 | 3.6 | 4.0 | 2.3 | 4.4 | 2.3 | 6 to 14 s |
+| **errgen_zero** (x A) | 0.95 to 1.05 | 0.992 | 1.066 | 1.093 | 0.907 | 0.917 | 5 to 10 s |
+| **drift** (share of samples) | at least 0.95 | 0.825 at 2.25 V, 0 C | | | | | 9 to 11 s a sample |
+| **evm_typ, evm** (%) | 20 at tt, 25 | 25.4 | 27.6 | 130 | no run | 48.6 | 1000 to 1240 s |
+| **h1_ratio** | -0.65 to -0.15 | +0.32 | +0.35 | +1.66 | no run | +0.17 | (lane) |
+| **settle** (%) | at most 2 | 14.9 | 11.1 | 247 | no run | 13.8 | (lane) |
+| **release_step** (%) | at most 1 | 0.66 | 1.11 | 1.97 | no run | 0.76 | (lane) |
+| regressor_align (ps) | 10 to 100 | 86 | 70 | 61 | no run | 98 | (lane) |
+| vce_max (V) | at most 1.6 | 1.47 | 1.59 | 1.58 | no run | 1.33 | (lane) |
+| **vcb_min** (V) | at least -0.2 | -0.35 | -0.32 | -0.42 | no run | -0.39 | (lane) |
+| power (mW) | at most 100 at tt | 96.5 | | | | | (lane) |
+| ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | 0.2 s |
+
+At ff_cold the lane bench stops in its DC weight map, where the wcm follower's self-heating
+stalls the solver, so no lane figure exists there yet. The lane's main function is not there yet: the loop adapts, but within the 300-symbol pre-run it
+settles with h1 on the wrong side, so the echo is not removed. The eye and weights of the tt run
+are below; the design notes say what was tried.
+
+![Lane eye at tt, symbols 201 to 300 (schematic)](doc/img/lane_eye_tt.png)
+![Weight trajectories at tt (schematic)](doc/img/lane_weights_tt.png)
+
+The two plots were made by `scripts/plot_lane.py` from the tt lane run, as `make lane` does.
+The model rows (model_gap, model_converge, model_evm_ch3), the flow rows and the drawn core are
+not built yet and stand in `signoff/pending`. The whole `signoff run` took 22 minutes on 8 cores
+(112 CPU-minutes).
 
 ## Running it
 
