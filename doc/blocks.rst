@@ -72,8 +72,8 @@ The path from x0 to e lasts about 110 ps at tt (x0 to x_eq about 45 ps, the erro
 60 ps), which is longer than the T/2 that the plan assumed. Tap 0 therefore takes its regressor
 from x2 and tap 1 from x3, the output of a third delay cell, and each gradient multiplier delays
 its regressor a little more (tau_c) in an NMOS buffer at its input. The buffer's gate resistors
-and drain loads form two poles, and it presents the delay line with a flat 2 kohm differential
-load like a tap multiplier's attenuator.
+and drain loads form two poles. It loads the delay line with 2 kohm differential at low
+frequency, falling to about 1.6 kohm at 3 GHz, close to a tap multiplier's attenuator.
 
 The loop's tolerance to this timing is one-sided. A regressor that arrives early lets the loop
 settle on a wrong tap-1 solution, while one that arrives up to about 125 ps late still converges

@@ -76,9 +76,11 @@ First review
      - The kit's corners move an RC delay by 0.78 to 1.25 times, so a 40 to 60 ps tune range
        misses ff_cold.
      - moderate
-     - Tune range 35 to 65 ps at tt; error path budget T/2 +- 20 ps.
+     - Tune range 35 to 65 ps at tt; error path budget T/2 +- 20 ps. The built error path is
+       about 110 ps, so the budget became an alignment of the regressors with e (see the review of
+       the regressor delay below).
      - Delay bench ``itune_ua`` inside the pin range (row itune_range); lane ``path_delay_ps``
-       (row path_delay).
+       printed and ``align_ps`` gated (row regressor_align).
    * - DR-10
      - At 85 C the OTA's cascodes leave no room at the end of the weight swing.
      - moderate
@@ -129,10 +131,11 @@ Second review
    * - R2-3
      - Follower outputs at M cannot drive the gradient quads, which need their bases at H.
      - serious
-     - Held. The gradient multipliers take x1 and x2 at H through their attenuators, and the
-       delay cells' follower outputs are monitor taps only. The added loads are in the delay bench
-       and in the dummy load on x2.
-     - Delay bench with the real gradient multiplier as load; lane ``path_delay_ps``.
+     - Held. The gradient multipliers take x2 and x3 at H through an NMOS buffer, and the delay
+       cells' follower outputs are monitor taps only. The added loads are in the delay bench and
+       in the lane's dummy loads.
+     - Delay bench with the real gradient multiplier as load; lane ``align_ps`` (row
+       regressor_align).
    * - R2-4
      - The full-scale error of the drift figure is undefined, so the row can pass with twice the
        intended drift.
