@@ -2,9 +2,7 @@
 
 import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +12,8 @@ from measure.group_delay import (band_stats, group_delay, multitone_delay, read_
                                  schroeder_phases, tone_grid)
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice_run  # noqa: E402
 ITUNE_MIN = 50e-6      # itune pin range, as stated in the delay cell
 ITUNE_MAX = 400e-6
 TARGET = 50e-12
@@ -37,7 +37,7 @@ TRAN_TOLERANCE = 1e-12
 MAX_TRAN = 3
 
 
-class BenchError(Exception):
+class BenchError(ngspice_run.RunError):
     pass
 
 
@@ -120,21 +120,8 @@ def circuit(env, itune, source):
 
 
 def run_deck(env, name, lines, control):
-    folder = Path(env["SIGNOFF_DIR"])
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text("\n".join([f"* aegeq_delay bench, {name}"] + lines + [".control", "set num_threads=1"] + control
-                              + [".endc", ".end", ""]))
-    start = time.perf_counter()
-    before = os.times()
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    after = os.times()
-    log.write_text(result.stdout + result.stderr)
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small|aborted|stepping failed|no convergence", text, re.I | re.M):
-        raise BenchError(f"ngspice failed on {deck} (see {log})")
-    return text, cpu, time.perf_counter() - start
+    return ngspice_run.run(env["SIGNOFF_DIR"], f"aegeq_delay bench, {name}", lines, control,
+                           ngspice_run.FAILURE + "|stepping failed")
 
 
 def measure_ac(env, itune, tag):
@@ -151,7 +138,7 @@ def measure_ac(env, itune, tag):
     ]
     if data.exists():
         data.unlink()
-    text, cpu, _ = run_deck(env, tag, circuit(env, itune, ac_source()), control)
+    text, cpu = run_deck(env, tag, circuit(env, itune, ac_source()), control)
     match = re.search(r"icell_a = (\S+)", text)
     if not match:
         raise BenchError(f"{tag}: no supply current in the log")
@@ -178,7 +165,7 @@ def measure_tran(env, itune, tag):
     ]
     if data.exists():
         data.unlink()
-    _, cpu, _ = run_deck(env, tag, circuit(env, itune, source), control)
+    _, cpu = run_deck(env, tag, circuit(env, itune, source), control)
     time, (vin, vout) = read_transient(data, 2)
     tones, transfer, delay = multitone_delay(time, vin, vout, freq, SETTLE, WINDOW, STEP)
     mean, ripple = band_stats(tones, delay, FMIN, FMAX)
@@ -211,7 +198,7 @@ def measure_dc(env, itune, devices, hlevel):
                f"alter vsp dc = {hlevel} + vd", f"alter vsn dc = {hlevel} - vd", "op",
                "echo pt " + " ".join(f"$&v({node})" for node in ["x0_p", "x0_n", "x1_p", "x1_n"] + nodes),
                "let k = k + 1", "end"]
-    text, cpu, _ = run_deck(env, "dc_sweep", circuit(env, itune, ac_source()), control)
+    text, cpu = run_deck(env, "dc_sweep", circuit(env, itune, ac_source()), control)
     rows = [line.split()[1:] for line in text.splitlines() if line.startswith("pt ")]
     if len(rows) != 17:
         raise BenchError(f"dc sweep returned {len(rows)} of 17 points")
@@ -332,6 +319,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ValueError, OSError) as error:
+    except (ngspice_run.RunError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

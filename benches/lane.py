@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure.evm import best_phase, evm, prbs7, sample, with_noise  # noqa: E402
 from measure.group_delay import band_stats, group_delay, read_wrdata  # noqa: E402
 from measure.transfer import line_fit, read_columns  # noqa: E402
+import ngspice_run  # noqa: E402
 
 A = 0.1                 # specification amplitude, single-ended
 T = 100e-12             # symbol period at 10 GBd
@@ -32,7 +32,7 @@ SETTLE_SYMBOL = 200
 RELEASE_WINDOW = 0.5e-9
 
 
-class BenchError(Exception):
+class BenchError(ngspice_run.RunError):
     pass
 
 
@@ -52,19 +52,8 @@ def environment():
 
 
 def run_deck(env, name, lines, control):
-    folder = env["folder"]
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text("\n".join([f"* aegeq lane bench, {name}"] + lines + [".control", "set num_threads=1"]
-                              + control + [".endc", ".end", ""]))
-    before = os.times()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = os.times()
-    env["cpu"] += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small|aborted|no convergence", text, re.I | re.M):
-        raise BenchError(f"ngspice failed on {deck} (see {log})")
+    text, cpu = ngspice_run.run(env["folder"], f"aegeq lane bench, {name}", lines, control)
+    env["cpu"] += cpu
     return text
 
 
@@ -435,5 +424,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except ngspice_run.RunError as error:
         sys.exit(f"lane bench: {error}")
