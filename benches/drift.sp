@@ -12,8 +12,8 @@ xbias iref itune nb pb ntune wcm vdd 0 aegeq_bias
 vx x 0 0
 bsp sp 0 v = {vdd - 0.2} + v(x)
 bsn sn 0 v = {vdd - 0.2} - v(x)
-rsp sp y_p 80
-rsn sn y_n 80
+rsp sp y_p 111
+rsn sn y_n 111
 xcore y_p y_n ec_p ec_n nb pb vdd 0 aegeq_errcore
 
 * ERROR AND REGRESSOR DRIVE

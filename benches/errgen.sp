@@ -1,4 +1,4 @@
-aegeq error generator: DC transfer and delay from x_eq to e
+aegeq error generator: DC transfer, delay from x_eq to e, and timing of its two parts
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -9,12 +9,38 @@ itune itune 0 200u
 xbias iref itune nb pb ntune wcm vdd 0 aegeq_bias
 
 * X_EQ DRIVE
-* 80 ohm per side at H, as the adder's load resistors drive it
-vx x 0 dc 0 ac 1
-bsp sp 0 v = {vdd - 0.2} + v(x)
-bsn sn 0 v = {vdd - 0.2} - v(x)
-rsp sp y_p 80
-rsn sn y_n 80
+* 111 ohm per side at H, as the adder's load resistors drive it. In the transient the data first
+* passes two 10.3 ps poles (10 GHz together), near the lane's own band limit at x_eq.
+vx x 0 dc 0 ac 1 pwl(
++ 0p 0m  190p 0m  210p 130m  290p 130m  310p 100m  390p 100m
++ 410p -130m  490p -130m  510p 100m  590p 100m  610p 130m  690p 130m
++ 710p -70m  790p -70m  810p -100m  890p -100m  910p -130m  990p -130m
++ 1010p 100m  1090p 100m  1110p 130m  1190p 130m  1210p 30m  1290p 30m
++ 1310p 100m  1390p 100m  1410p -130m  1490p -130m  1510p 100m  1590p 100m
++ 1610p 130m  1690p 130m  1710p -100m  1790p -100m  1810p 130m  1890p 130m
++ 1910p 100m  1990p 100m  2010p -70m  2090p -70m  2110p -30m  2190p -30m
++ 2210p 100m  2290p 100m  2310p 130m  2390p 130m  2410p -130m  2490p -130m
++ 2510p 70m  2590p 70m  2610p -30m  2690p -30m  2710p -70m  2790p -70m
++ 2810p 100m  2890p 100m  2910p 70m  2990p 70m  3010p -30m  3090p -30m
++ 3110p 130m  3190p 130m  3210p 30m  3290p 30m  3310p 100m  3390p 100m
++ 3410p -130m  3490p -130m  3510p 130m  3590p 130m  3610p 100m  3690p 100m
++ 3710p 30m  3790p 30m  3810p -30m  3890p -30m  3910p -70m  3990p -70m
++ 4010p -100m  4090p -100m  4110p -70m  4190p -70m  4210p 100m  4290p 100m
++ 4310p -30m  4390p -30m  4410p 130m  4490p 130m  4510p -30m  4590p -30m
++ 4610p 0m)
+rbw1 x xw1 1k
+cbw1 xw1 0 10.3f
+ebw xb 0 xw1 0 1
+rbw2 xb xw2 1k
+cbw2 xw2 0 10.3f
+bsp sp 0 v = {vdd - 0.2} + v(xw2)
+bsn sn 0 v = {vdd - 0.2} - v(xw2)
+rsp sp y_p 111
+rsn sn y_n 111
+
+* OUTPUT LOAD
+xcl_p y_p 0 cap_cmim w=5.8u l=5.8u                                  ; 50 fF, as on the lane output
+xcl_n y_n 0 cap_cmim w=5.8u l=5.8u
 
 * DEVICE UNDER TEST
 xcore y_p y_n e_p e_n nb pb vdd_c 0 aegeq_errcore
@@ -37,6 +63,8 @@ xcw_g1n g1n 0 cparasitic c=20f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save y_p y_n e_p e_n g0p g0n vdd_core#branch vdd_grad#branch
 
 * TRANSFER
@@ -76,6 +104,14 @@ let delay = -deriv(phase) / (2 * pi)
 meas ac delay_mean avg delay from=0.2g to=3g
 let errgen_delay_ps = 1e12 * delay_mean
 echo "errgen_delay_ps = $&errgen_delay_ps"
+
+* MULTILEVEL DATA
+* Levels up to 1.3 A from rest at 0.2 ns, 10 GBd with 20 ps edges, for the timing fit in the post
+alter vx dc = 0
+tran 1p 4.8n
+let yd = v(y_p) - v(y_n)
+let ed = v(e_p) - v(e_n)
+wrdata errgen_tran yd ed
 rusage all
 .endc
 .end

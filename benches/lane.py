@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure.evm import best_phase, evm, prbs7, sample, with_noise  # noqa: E402
-from measure.group_delay import band_stats, group_delay, read_wrdata  # noqa: E402
+from measure.skew import fit_delay, fit_error_timing, fit_sum_delay  # noqa: E402
 from measure.transfer import line_fit, read_columns  # noqa: E402
 import ngspice_run  # noqa: E402
 
@@ -25,10 +25,15 @@ PRESET_CYCLES = 3       # preset length in the lane runs; the RTL default is lon
 RELEASE_DELAY = 1e-9    # level shifter and switch delay after en1 falls at the lane's pin
 LATEST_START = 7.5e-9   # the transient covers symbol 1 starting no later than this
 SYMBOLS = 300
+PERIOD = 127            # PRBS7
+PRERUN_PERIODS = 5
 MARGIN = 4              # symbols simulated past the last one, for the lane's latency
 STEP = 5e-12            # largest transient step
 WEIGHT_FULL_SCALE = 0.3  # differential weight voltage of full steering
 SETTLE_SYMBOL = 200
+# The running lane's waveforms pass more than one pole, so its timing fits are allowed twice the
+# residual of a bench drive, and print it.
+FIT_RESIDUAL = 0.3
 RELEASE_WINDOW = 0.5e-9
 
 
@@ -137,8 +142,8 @@ def source_lines(env, data):
         "vdata d 0 pwl(",
         *points,
         "+ )",
-        "bsp sp 0 v = hlevel + v(d) / 2",
-        "bsn sn 0 v = hlevel - v(d) / 2",
+        "bsp sp 0 v = hlevel + v(d)",
+        "bsn sn 0 v = hlevel - v(d)",
         "rsp sp in_p 50",
         "rsn sn in_n 50",
     ]
@@ -172,32 +177,33 @@ def trim(env):
 
 def operating_point(env, itune):
     lines = lane_lines(env, itune, [env["vdd"] - 1.4] * 4, en_dc=(1, 1)) + dc_source_lines(env)
-    # A 1 Tohm shunt on every node, because the wcm follower's self-heating can stall the cold DC solve.
+    # A 1 Tohm shunt on every node, because npn13G2 self-heating can stall the cold DC solve.
     text = run_deck(env, "op", lines, ["option rshunt=1e12", "op", "let wcm = v(xl.wcm)", "echo wcm_v = $&wcm"])
     return echoed(text, "wcm_v")
 
 
 def weight_map(env, itune, wcm):
-    """DC gain from the pins to the output against each tap's differential weight, the other at zero."""
-    points = np.round(np.linspace(-0.45, 0.45, 9), 3)
+    """DC gain from the pins to the output against each tap's differential weight, the other at zero.
+
+    The levels are stepped outwards from zero by altering the preset sources, with no reset, so
+    each operating point starts from the last one. A fresh solve at every level stalls at ff_cold
+    on the npn13G2 self-heating of the wcm follower.
+    """
+    step = 0.1125
+    levels = [0.0] + [step * k for k in range(1, 5)] + [-step * k for k in range(1, 5)]
     maps = {}
     for tap in (0, 1):
         lines = lane_lines(env, itune, [wcm] * 4, en_dc=(1, 1)) + [
             "vx x 0 0", "bsp sp 0 v = hlevel + v(x)", "bsn sn 0 v = hlevel - v(x)", "rsp sp in_p 50", "rsn sn in_n 50"]
-        lines = [line for line in lines if not line.startswith(f"vs_wp{tap}")] + [
-            ".param dw = 0",
-            f"vs_wp{tap}p s_wp{tap}p 0 {{{wcm} + dw / 2}}",
-            f"vs_wp{tap}n s_wp{tap}n 0 {{{wcm} - dw / 2}}",
-        ]
-        control = ["option rshunt=1e12", "set wr_singlescale", "set wr_vecnames", f"foreach level {' '.join(f'{p:g}' for p in points)}",
-                   "  alterparam dw = $level", "  reset", "  dc vx -0.01 0.01 0.01",
-                   "  let xd = v(in_p) - v(in_n)", "  let yd = v(out_p) - v(out_n)",
-                   "  let wd = v(xl.w" + str(tap) + "_p) - v(xl.w" + str(tap) + "_n)",
-                   f"  wrdata map{tap}_$level xd yd wd", "end"]
+        control = ["option rshunt=1e12", "set wr_singlescale", "set wr_vecnames"]
+        for index, level in enumerate(levels):
+            control += [f"alter vs_wp{tap}p dc = {wcm + level / 2:.6f}", f"alter vs_wp{tap}n dc = {wcm - level / 2:.6f}",
+                        "dc vx -0.01 0.01 0.01", "let xd = v(in_p) - v(in_n)", "let yd = v(out_p) - v(out_n)",
+                        f"let wd = v(xl.w{tap}_p) - v(xl.w{tap}_n)", f"wrdata map{tap}_{index} xd yd wd"]
         run_deck(env, f"map{tap}", lines, control)
         table = []
-        for point in points:
-            _, pin, out, weight = read_columns(env["folder"] / f"map{tap}_{point:g}", 4)
+        for index in range(len(levels)):
+            _, pin, out, weight = read_columns(env["folder"] / f"map{tap}_{index}", 4)
             table.append((float(np.mean(weight)), line_fit(pin, out)[0]))
         maps[tap] = np.array(sorted(table))
     return maps
@@ -249,17 +255,22 @@ def npn_nodes(env):
     return found
 
 
+# Regressors at the gradient multipliers' quad bases
+REGRESSORS = ["xl.xgrad0.b_p", "xl.xgrad0.b_n", "xl.xgrad1.b_p", "xl.xgrad1.b_n"]
+
+
 def transient(env, name, itune, wpre, data, stop, extra_save=()):
     lines = lane_lines(env, itune, wpre) + source_lines(env, data)
     npns = npn_nodes(env)
     nodes = sorted({node for _, *terminals in npns for node in terminals if node != "0"})
     save = ["out_p", "out_n", "en1", "xl.w0_p", "xl.w0_n", "xl.w1_p", "xl.w1_n", "xl.x0_p", "xl.x0_n",
-            "xl.e_p", "xl.e_n", *extra_save, *nodes]
+            "xl.x1_p", "xl.x1_n", "xl.e_p", "xl.e_n", *REGRESSORS, *extra_save, *nodes]
     control = [f"save {' '.join(dict.fromkeys(save))} vsup#branch vdigsup#branch",
                f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_wave v(out_p)-v(out_n) v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) "
-               f"v(xl.x0_p)-v(xl.x0_n) v(xl.e_p)-v(xl.e_n) v(en1)",
+               f"v(xl.x0_p)-v(xl.x0_n) v(xl.e_p)-v(xl.e_n) v(en1) v(xl.x1_p)-v(xl.x1_n) "
+               f"v({REGRESSORS[0]})-v({REGRESSORS[1]}) v({REGRESSORS[2]})-v({REGRESSORS[3]})",
                "let vce_hi = -10", "let vce_lo = 10", "let vcb_lo = 10"]
     for device, collector, base, emitter in npns:
         vce = f"v({collector})" + (f"-v({emitter})" if emitter != "0" else "")
@@ -273,8 +284,9 @@ def transient(env, name, itune, wpre, data, stop, extra_save=()):
                 "let pvdd = mean(-vsup#branch)", "let pvdig = mean(-vdigsup#branch)",
                 "echo ivdd_a = $&pvdd", "echo ivdig_a = $&pvdig"]
     text = run_deck(env, name, lines, control)
-    time_points, out, w0, w1, x0, err, en1 = read_columns(env["folder"] / f"{name}_wave", 7)
-    return text, {"t": time_points, "y": out / 2, "w0": w0, "w1": w1, "x0": x0 / 2, "e": err, "en1": en1}
+    time_points, out, w0, w1, x0, err, en1, x1, r0, r1 = read_columns(env["folder"] / f"{name}_wave", 10)
+    return text, {"t": time_points, "y": out / 2, "w0": w0, "w1": w1, "x0": x0 / 2, "x1": x1 / 2, "e": err,
+                  "r0": r0 / 2, "r1": r1 / 2, "en1": en1}
 
 
 def release_time(wave, vdig):
@@ -301,40 +313,59 @@ def window_mean(wave, key, start, first, last):
     return float(np.mean(wave[key][mask]))
 
 
+def presets(wcm, weights):
+    return [wcm + weights[0] / 2, wcm - weights[0] / 2, wcm + weights[1] / 2, wcm - weights[1] / 2]
+
+
 def noise(env, itune, wcm, weights):
-    wpre = [wcm + weights[0] / 2, wcm - weights[0] / 2, wcm + weights[1] / 2, wcm - weights[1] / 2]
-    lines = lane_lines(env, itune, wpre, en_dc=(1, 1)) + [
+    lines = lane_lines(env, itune, presets(wcm, weights), en_dc=(1, 1)) + [
         "vsp sp 0 dc {hlevel} ac 1", "vsn sn 0 {hlevel}", "rsp sp in_p 50", "rsn sn in_n 50"]
     control = ["noise v(out_p,out_n) vsp dec 10 1e7 2e10", "setplot noise2", "echo onoise_v = $&onoise_total"]
     text = run_deck(env, "noise", lines, control)
     return echoed(text, "onoise_v") / 2  # single-ended equivalent, as y is
 
 
-def alignment(env, itune, wcm, weights):
-    """Group delays from x0 to e and from x0 to tap 0's regressor at its quad, by AC at x_eq = 0.
+def timing(run, start):
+    """Group delays of e's linear part and of both regressors, fitted on the EVM run's waveforms.
 
-    The band starts at 0.5 GHz because ngspice's AC analysis gives npn13G2 self-heating the wrong
-    sign below about 1 GHz. A positive difference means the regressor arrives late.
+    e's linear part reaches e at the tap multipliers' and adder's delay plus the error core's.
+    The error core is fitted over symbols 1 to 100, while the weights still carry e well away from
+    zero; near convergence e is a small remainder that one cubic and one pole describe poorly.
+    The sum and the regressors are fitted over symbols 201 to 300, where the weights hold still.
+    Each regressor is timed from the delay line output of its own tap (x0 for tap 0, x1 for
+    tap 1), so a positive skew means that it reaches its quad late.
     """
-    wpre = [wcm + weights[0] / 2, wcm - weights[0] / 2, wcm + weights[1] / 2, wcm - weights[1] / 2]
-    lines = lane_lines(env, itune, wpre, en_dc=(1, 1)) + [
-        "vsp sp 0 dc {hlevel} ac 0.5", "vsn sn 0 dc {hlevel} ac 0.5 180", "rsp sp in_p 50", "rsn sn in_n 50"]
-    control = ["ac lin 51 0.4e9 3.1e9", "set wr_singlescale",
-               "let he = (v(xl.e_p) - v(xl.e_n)) / (v(xl.x0_p) - v(xl.x0_n))",
-               "let hr = (v(xl.xgrad0.b_p) - v(xl.xgrad0.b_n)) / (v(xl.x0_p) - v(xl.x0_n))",
-               "wrdata path_e.txt he", "wrdata path_r.txt hr"]
-    run_deck(env, "path", lines, control)
-    delays = []
-    for name in ("path_e.txt", "path_r.txt"):
-        freq, response = read_wrdata(env["folder"] / name)
-        delays.append(band_stats(freq, group_delay(freq, response), 0.5e9, 3e9)[0])
-    return delays[0], delays[1]
+    def part(first, last):
+        window = (run["t"] >= start + (first - 1) * T) & (run["t"] < start + last * T)
+        return {key: run[key][window] for key in ("t", "x0", "x1", "y", "e", "r0", "r1")}
+
+    early, late = part(1, 100), part(SYMBOLS - 99, SYMBOLS)
+    error = fit_error_timing(early["t"], early["y"], early["e"], max_residual=FIT_RESIDUAL)
+    forward = fit_sum_delay(late["t"], [late["x0"], late["x1"]], late["y"], max_residual=FIT_RESIDUAL)
+    paths = [delay + error.t1 + error.tau for delay in forward.group_delay]
+    regressors = [fit_delay(late["t"], late[source], late[target], max_residual=FIT_RESIDUAL)
+                  for source, target in (("x0", "r0"), ("x1", "r1"))]
+    skews = [fit.group_delay - path for fit, path in zip(regressors, paths)]
+    return paths[0], skews, max(fit.residual for fit in [forward, error, *regressors])
+
+
+def step_overshoot(run, start, table, preset, final):
+    """Largest excursion of h0 past its converged value, as a share of the step from its preset."""
+    span = (run["t"] >= start) & (run["t"] < start + SYMBOLS * T)
+    h0 = to_h(table, run["w0"][span])
+    beyond = (h0 - final) * np.sign(final - preset)
+    return 100 * max(float(np.max(beyond)), 0.0) / abs(final - preset)
+
+
+def movement(run, start, key, table, scale):
+    """RMS movement of a weight over symbols 201 to 300, as a share of scale."""
+    span = (run["t"] >= start + SETTLE_SYMBOL * T) & (run["t"] < start + SYMBOLS * T)
+    return 100 * float(np.std(to_h(table, run[key][span]))) / abs(scale)
 
 
 def release_step(env, itune, wcm, weights):
     """Weight step at the release of en1 with the input held at its DC level, so nothing adapts."""
-    wpre = [wcm + weights[0] / 2, wcm - weights[0] / 2, wcm + weights[1] / 2, wcm - weights[1] / 2]
-    lines = lane_lines(env, itune, wpre) + dc_source_lines(env)
+    lines = lane_lines(env, itune, presets(wcm, weights)) + dc_source_lines(env)
     control = [f"save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} 9e-9 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                "wrdata release_wave v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) v(en1)"]
@@ -367,25 +398,29 @@ def main():
     wcm = operating_point(env, itune)
     maps = weight_map(env, itune, wcm)
 
-    data = prbs7(int(round(LATEST_START / T)) + SYMBOLS + MARGIN + 1)
-    stop = LATEST_START + (SYMBOLS + MARGIN) * T
+    prerun_symbols = PRERUN_PERIODS * PERIOD
+    data = prbs7(int(round(LATEST_START / T)) + prerun_symbols + MARGIN + 1)
 
-    # PRE-RUN FROM THE RESET PRESET
-    w0_reset = to_weight(maps[0], 0.5)
-    w1_reset = to_weight(maps[1], 0.0)
-    wpre = [wcm + w0_reset / 2, wcm - w0_reset / 2, wcm + w1_reset / 2, wcm - w1_reset / 2]
-    _, pre = transient(env, "prerun", itune, wpre, data, stop)
+    # PRE-RUN
+    # It only finds the converged weights, so it starts at h0 = 1; h1 still finds its own value.
+    # The weights jitter with the PRBS7 period, so they are averaged over whole periods.
+    start_weights = [to_weight(maps[0], 1.0), to_weight(maps[1], 0.0)]
+    _, pre = transient(env, "prerun", itune, presets(wcm, start_weights), data,
+                       LATEST_START + (prerun_symbols + MARGIN) * T)
     start = symbol_start(pre, env["vdig"])
     sent = data[int(round(start / T)):]
-    converged = [window_mean(pre, key, start, SYMBOLS - 99, SYMBOLS) for key in ("w0", "w1")]
-    phase, lag, pre_evm = best_phase(pre["t"], pre["y"], sent, start, T, A, SYMBOLS - 99, SYMBOLS)
-    h0 = float(to_h(maps[0], converged[0]))
-    h1 = float(to_h(maps[1], converged[1]))
+    periods = []
+    for first in (prerun_symbols - 2 * PERIOD + 1, prerun_symbols - PERIOD + 1):
+        weights = [window_mean(pre, key, start, first, first + PERIOD - 1) for key in ("w0", "w1")]
+        periods.append((weights, [float(to_h(maps[0], weights[0])), float(to_h(maps[1], weights[1]))]))
+    converged, (h0, h1) = periods[-1]
+    drift = max(abs(now - before) for now, before in zip(periods[1][1], periods[0][1]))
+    phase, lag, pre_evm = best_phase(pre["t"], pre["y"], sent, start, T, A, prerun_symbols - PERIOD + 1,
+                                     prerun_symbols)
 
     # EVM RUN FROM HALF THE CONVERGED WEIGHTS
     half = [weight / 2 for weight in converged]
-    wpre = [wcm + half[0] / 2, wcm - half[0] / 2, wcm + half[1] / 2, wcm - half[1] / 2]
-    text, run = transient(env, "evmrun", itune, wpre, data, stop)
+    text, run = transient(env, "evmrun", itune, presets(wcm, half), data, LATEST_START + (SYMBOLS + MARGIN) * T)
     if abs(symbol_start(run, env["vdig"]) - start) > T / 2:
         raise BenchError("the two runs released at different symbols")
     raw_evm = evm(run["t"], run["y"], sent, start, T, phase, A, SYMBOLS - 99, SYMBOLS, lag)
@@ -394,6 +429,7 @@ def main():
     for key, table, final in (("w0", maps[0], h0), ("w1", maps[1], h1)):
         at = window_mean(run, key, start, SETTLE_SYMBOL - 5, SETTLE_SYMBOL + 5)
         settle.append(abs(float(to_h(table, at)) - final))
+    path, skews, residual = timing(run, start)
     power = env["vdd"] * echoed(text, "ivdd_a") + env["vdig"] * echoed(text, "ivdig_a")
 
     print(f"itune_ua = {itune * 1e6:.2f}")
@@ -401,6 +437,7 @@ def main():
     print(f"h0 = {h0:.4f}")
     print(f"h1 = {h1:.4f}")
     print(f"h1_over_h0 = {h1 / h0:.4f}")
+    print(f"prerun_drift_pct = {100 * drift / abs(h0):.3f}")
     print(f"prerun_evm_pct = {100 * pre_evm:.3f}")
     print(f"phase_ps = {phase * 1e12:.1f}")
     print(f"lag_symbols = {lag}")
@@ -408,17 +445,22 @@ def main():
     print(f"evm_raw_pct = {100 * raw_evm:.3f}")
     print(f"evm_pct = {100 * with_noise(raw_evm, noise_rms, A):.3f}")
     print(f"settle_pct = {100 * max(settle) / abs(h0):.3f}")
+    print(f"w0_move_pct = {movement(run, start, 'w0', maps[0], h0):.3f}")
+    print(f"w1_move_pct = {movement(run, start, 'w1', maps[1], h0):.3f}")
+    print(f"overshoot_pct = {step_overshoot(run, start, maps[0], h0 / 2, h0):.2f}")
     print(f"release_step_pct = {release_step(env, itune, wcm, half):.3f}")
-    error_delay, regressor_delay = alignment(env, itune, wcm, [w0_reset, w1_reset])
-    print(f"path_delay_ps = {error_delay * 1e12:.2f}")
-    print(f"align_ps = {(regressor_delay - error_delay) * 1e12:.2f}")
+    print(f"path_delay_ps = {path * 1e12:.2f}")
+    print(f"regressor0_skew_ps = {skews[0] * 1e12:.2f}")
+    print(f"regressor1_skew_ps = {skews[1] * 1e12:.2f}")
+    print(f"timing_fit_residual_pct = {100 * residual:.1f}")
     print(f"vce_max_v = {echoed(text, 'vce_hi_v'):.4f}")
     print(f"vce_min_v = {echoed(text, 'vce_lo_v'):.4f}")
     print(f"vcb_min_v = {echoed(text, 'vcb_lo_v'):.4f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"cpu_s = {env['cpu']:.1f}")
     np.savez(env["folder"] / "lane_waves.npz", t=run["t"], y=run["y"], w0=run["w0"], w1=run["w1"], sent=sent,
-             start=start, period=T, phase=phase, lag=lag, pre_w0=pre["w0"], pre_w1=pre["w1"], pre_t=pre["t"])
+             start=start, period=T, phase=phase, lag=lag, pre_w0=pre["w0"], pre_w1=pre["w1"], pre_t=pre["t"],
+             h_table0=maps[0], h_table1=maps[1])
 
 
 if __name__ == "__main__":

@@ -15,7 +15,10 @@ Every level that meets an npn13G2 or a folded pair is referenced to vdd.
   x_eq sit at H with a single-ended amplitude of A = 100 mV (200 mV differential), and up to
   1.3 A while the echo is uncorrected.
 - M = H - VBE. Emitter-follower outputs, which feed only MOS gates.
-- wcm = vdd - 0.6 V - VBE, from ``aegeq_bias`` (about 1.07 V at tt). The common mode of the
+- The tap quads' common loads sit about 0.05 V under H and the adder's first stage about 0.08 V
+  under H, so that the reverse swings of the quads and of both adder stages stay within 0.2 V at
+  1.3 A.
+- wcm = vdd - 0.62 V - VBE, from ``aegeq_bias`` (about 1.06 V at tt). The common mode of the
   weights and of the error signal on the folded PMOS pairs. The hv PMOS pairs need about 1 V of
   VSG at 1 mA, so wcm sits 0.4 V under the quad emitters. That keeps their tails at 0.44 V and
   their drains saturated.
@@ -26,10 +29,18 @@ while abs(x_eq) < A, g = e r, and each weight rises while g_p is above g_n.
 Bias
 ----
 
-``aegeq_bias`` turns the two pin currents into gate lines. Every sink in the lane is a copy of the
-unit NMOS (sg13_hv_nmos, w = 10 um, l = 1 um, 100 uA at nb), and every PMOS tail a copy of the
-unit PMOS (sg13_hv_pmos, w = 40 um, l = 0.5 um, 100 uA at pb, VSG about 0.89 V). The tune line ntune carries itune
-through the same unit NMOS.
+``aegeq_bias`` makes its unit current from a bandgap: a Brokaw core of npn13G2 units (2 against
+16) on resistor loads, an NMOS-input error amplifier, and an output device that forces the
+bandgap voltage (1.04 V) across an rppd resistor of the error core's geometry. The unit current is
+therefore V_bg / R, and every I R level in the lane, A among them, is a resistor ratio. A start-up
+circuit senses the core current and pulls the amplifier's output down while the core is off.
+
+Every sink in the lane is a copy of the unit NMOS (sg13_hv_nmos, w = 10 um, l = 1 um, about
+102 uA at nb), and every PMOS tail a copy of the unit PMOS (sg13_hv_pmos, w = 40 um, l = 0.5 um,
+at pb). The iref pin still sinks 100 uA into a unit PMOS diode. Its copies bias the error
+amplifier's tail and the start-up, so the pin must be present, but the levels no longer depend
+on its value. The tune line ntune carries itune through the same unit NMOS. wcm comes from a
+diode-connected npn under a 0.6 V drop. The block draws 1.1 mA at tt.
 
 Ports
 -----
@@ -37,7 +48,7 @@ Ports
 ============= ====================================================== ==================================
 cell          ports, in order                                        function
 ============= ====================================================== ==================================
-aegeq_bias    iref itune nb pb ntune wcm vdd vss                     pin currents to gate lines, wcm
+aegeq_bias    iref itune nb pb ntune wcm vdd vss                     bandgap V/R unit current, tune line, wcm
 aegeq_input   in_p in_n x0_p x0_n nb vdd vss                         50 ohm terminations, CE stage
 aegeq_delay   a_p a_n x_p x_n xf_p xf_n ntune nb vdd vss             T/2 delay, CE output and EF output
 aegeq_tapmul  d_p d_n w_p w_n o_p o_n nb pb vdd vss                  data times weight, current out
@@ -65,16 +76,24 @@ x3            gradient multiplier 1 regressor input, dummy tap multiplier and de
 x_eq          out_p and out_n (a tap multiplier data input and 50 fF per side), error core
 ============= =============================================================================
 
-Error-path timing
------------------
+Loop timing
+-----------
 
-The path from x0 to e lasts about 110 ps at tt (x0 to x_eq about 45 ps, the error core about
-60 ps), which is longer than the T/2 that the plan assumed. Tap 0 therefore takes its regressor
-from x2 and tap 1 from x3, the output of a third delay cell, and each gradient multiplier delays
-its regressor a little more (tau_c) in an NMOS buffer at its input. The buffer's gate resistors
-and drain loads form two poles. It loads the delay line with 2 kohm differential at low
-frequency, falling to about 1.6 kohm at 3 GHz, close to a tap multiplier's attenuator.
+The path from x0 to e's linear part lasts about 150 ps at tt in the running lane (x0 to x_eq
+about 33 ps, the error core about 115 ps with its output pole), and it is untuned. Tap 0 takes
+its regressor from x2 and tap 1 from x3, the output of a third delay cell. Each gradient
+multiplier feeds its quad through a passive attenuator (350 ohm series, 1.3 kohm shunt, then
+150 ohm to the quad bases), which passes 0.65 of the regressor, loads the delay line with 2 kohm
+at DC and keeps the quad bases' 90 fF off it. The two sections land the regressor about 15 ps
+late of e at tt.
 
-The loop's tolerance to this timing is one-sided. A regressor that arrives early lets the loop
-settle on a wrong tap-1 solution, while one that arrives up to about 125 ps late still converges
-to the equalizing weights. The lane bench holds the regressor between 10 and 100 ps late of e.
+The loop's tolerance to this timing is one-sided. A regressor about 30 ps early lets tap 1 run
+away, as it did at ss_cold before the second section, while up to about 50 ps late it converges
+to the equalizing weights with a smaller h1. The lane bench fits both timings on its own
+waveforms and holds each regressor between 30 ps early and 50 ps late of e's linear part.
+
+Each weight integrates g, the gradient multiplier's output on 600 ohm loads, through a Gm-C
+stage. Every lag in that path counts against the loop's fast mode: the folded pair's drain node
+(about 70 ps), the gradient node with the OTA's 48 um2 input pair (about 200 ps) and the OTA's
+second pole (0.66 to 0.91 GHz over corners). The loop gain is set by C_int (1.0 pF) together
+with about 1.2 pF of switches and weight-pair gates on each weight node.

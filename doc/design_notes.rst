@@ -16,6 +16,18 @@ Tap multiplier and adder
   degeneration at about 2 re. Two stages of 1.6 keep each within 1.4%.
 - The attenuator was first set for A, not 1.3 A, at the quad, so the quad alone compressed 15%.
   It now divides by about 7, which keeps 1.3 A within 0.6 of 2 VT.
+- The tap quads' collectors fell 0.33 V under their bases at 1.3 A. Moving the common loads up to
+  H alone brought the quads to -0.06 V but put the first adder stage at -0.2 V, because the
+  reverse swings of the three stages add to a fixed total. The drops are now split: the common
+  loads sit 0.05 V and the first stage's output 0.08 V under H.
+- Cutting the common loads to 125 ohm alone lost 25% of the gain (h_max 1.24 at ss_hot). The
+  first adder stage now has a gain of 2.5 on 2 mA, and the adder draws 5.8 mA instead of 8.
+- The adder's second stage had an rsil emitter resistor under an rppd load, so its gain moved
+  from 1.49 to 2.0 over corners. Both are rppd now.
+- Eight-emitter quads put about 82 fF on each base. Two-emitter quads behind a divide-by-5
+  attenuator put 25 fF there, are more linear, and cut the x0 to x_eq delay from 47 to 31 ps.
+- Sinks of 20 units took each tap multiplier to 4.16 mA. They are 19 units, 0.1 mA under the
+  tail, so one quad side cuts off only past the weights' full scale.
 
 Integrator
 ----------
@@ -68,7 +80,24 @@ attempt   design                                                       worst rip
                                                                        ff_cold
 ========= ============================================================ ===========================
 
-What remains is a tilt over corners. The trim moves the slow collector poles, which shifts the
+After the regressor buffer was replaced by a passive attenuator, the same cell was run again with
+the new load at every corner (not a new attempt on the cell itself):
+
+========= ============================================================ ===========================
+load      gradient multiplier input seen by the delay line                 ripple, tt and ff_cold
+========= ============================================================ ===========================
+first cut 2 kohm shunt and 2.5 kohm gate resistors into the buffer         2.8 and 7.2 ps
+200/1.6k  200 ohm series, 1.6 kohm shunt, quad bases behind them           6.5 and 8.0 ps
+600/4.8k  600 ohm series, 4.8 kohm shunt (6 kohm DC load)                  17.8 and 16.9 ps
+600/800   600 ohm series, 800 ohm shunt (ratio 0.4)                        2.6 and 4.6 ps
+350/1.3k  350 ohm series, 1.3 kohm shunt                                   4.5 and 7.0 ps
+built     350/1.3k, then 150 ohm to the quad bases                         6.9 and 8.6 ps
+========= ============================================================ ===========================
+
+The built load gives 3.8 and 3.2 ps at ss_cold and ss_hot, which now meet the row, and 9.6 ps at
+ff_hot. The cell wants 2 kohm at DC and little capacitance behind it, while the regressor wants
+a large swing and some delay, so the attenuator trades the ripple against the drift row and the
+loop's timing. What remains is a tilt over corners. The trim moves the slow collector poles, which shifts the
 delay at low frequency but hardly at 5 GHz, while the peaking zeros are fixed. The ff corners
 then fall from 55 to 45 ps across the band and the ss corners rise from 46 to 54 ps. Faster
 stages, or zeros that follow the trim without losing tune range, are the next step.
@@ -92,8 +121,36 @@ A larger regressor swing raised the full-scale rate by only 15%, because the qua
 near full switching, while the offset at zero regressor did not shrink. More quad units or more
 quad current are the levers left, and both cost simulation time and power.
 
+The gradient multiplier was then rebuilt for the loop's speed (600 ohm loads, 0.35 mA a side, a
+passive regressor attenuator, an OTA input pair of 48 um2). Its drift was run again as it
+changed:
+
+========= ============================================================ ===========================
+attempt   gradient multiplier                                          samples under 3%
+========= ============================================================ ===========================
+4         50 ohm degeneration, attenuator ratio 0.65                   26 of 40
+5         150 ohm, ratio 0.8                                           34 of 40
+6         100 ohm, ratio 0.8 (250 ohm: 33, 100 ohm ratio 0.65: 32)     32 of 40
+7         100 ohm, ratio 0.4, the best delay-line load                 24 of 40
+built     100 ohm, ratio 0.65, second section, bandgap bias            26 of 40
+========= ============================================================ ===========================
+
+The quad's offset at zero regressor (zero_pct, sigma about 1.4%) still binds, and the smaller OTA
+input pair adds about 0.7% sigma to the chopped rate. The drift depends most on how far the
+regressor at A switches the quad, which the delay line's load limits.
+
 Error generator
 ---------------
+
+- The first cut's error core could not be described by one cubic and one pole: a transient fit
+  left 18 to 28% residual. The squarer path had memory. Its attenuator was 3% short at high
+  frequency and took about 150 ps to recover, the replica bases picked up each step of v_r
+  through their base-emitter capacitance, and the squarer loads had a 22 ps pole that the linear
+  path lacks. Matching capacitors on the attenuator and the replica, and 240 ohm in both the
+  squarer's and the replica's bases, bring the residual to about 10% and the skew within 1.7 ps
+  at every corner. Resistors in the squarer's bases alone moved the zero crossing by up to 1%.
+- The AC group delay at A/2 swings with the skew, because it weighs the linear part against three
+  quarters of the cubic part. The transient fit's linear delay is the figure to use.
 
 - The A^2 replica first sat on the attenuator's midpoint with a PMOS source and an NMOS sink,
   whose 8.6 uA difference moved the zero crossing of e to 0.69 A. The replica chain now has
@@ -102,6 +159,70 @@ Error generator
   triode. Shared common-mode resistors drop the error core by 0.2 V.
 - 320 um PMOS pairs in the gradient multipliers loaded the error followers enough to make x_eq
   to e 83 ps. Halving them and doubling the follower current gave 59 ps.
+
+Bias
+----
+
+- The first bandgap core had a tempco of +0.68 mV/K at 1.23 V. The npn13G2 VBE falls only about
+  1.1 mV/K, so the zero tempco sits near 1.04 V, and r_2 was shortened to put bg there.
+- A self-biased, mirror-loaded Brokaw failed its DC solve at the hot corners, and without
+  collector resistors it latched high. The core now has resistor loads and an NMOS-input
+  amplifier biased from iref.
+- With the core off the amplifier lost its output range and settled at bg from 0.26 to 0.88 V. A
+  shared PMOS feed keeps the collectors low, and the start-up senses core current, not bg.
+- The amplifier's loop gain was 35 to 45 dB and its phase margin fell to 25 to 34 degrees once
+  the loads were degenerated and density-matched. 4.5 pF on its output brings the margin to 62 to
+  70 degrees in a harness with the loop broken at the output device's gate.
+- Under mismatch the start-up bench first compared both ramps with one copy's operating point,
+  and every sample read 0. Each ramp is now held to its own copy.
+
+Adaptation loop
+---------------
+
+- The lane bench drove the pins at half the received swing. Its source wrote twice the received
+  signal and then halved it before the 50 ohm, so the loop had to converge near h0 = 2, above
+  the tap multipliers' range. The source now carries twice the received swing open-circuit.
+- The first gradient node had 2 kohm loads, a 300 fF filter capacitor and the OTA's 360 um2
+  input pair, which alone put about 1 pF on each side, a lag of about 1.7 ns. The OTA's second
+  pole at 0.31 GHz added 0.5 ns. The loads are now 600 ohm with 0.35 mA a side, the capacitor is
+  gone, the input pair is 48 um2, and the second pole sits at 0.66 to 0.91 GHz over the corners.
+  The lag from e to g is now about 290 ps, 70 ps of it in the folded pair's drain node.
+- A behavioural model of the loop with the lane's measured filters (a 25 ps pole in each delay
+  cell, about 150 ps from x0 to e) puts the echo mode about 17 times below the gain mode, against
+  about 6 in the plan. The delay cells' band limit correlates the two regressors and sets that
+  spread, so a loop fast enough for the echo mode rings in its gain mode.
+- Loop gain and timing were set by whole lane runs (EVM; then the weights' rms movement, the
+  overshoot after the half preset and the pre-run drift):
+
+  ========= ================================================ ========================================
+  run       gradient multiplier and C_int                    result
+  ========= ================================================ ========================================
+  1         50 ohm, ratio 0.65, 0.25 pF, tt                  8.7%; 5.7% movement, 25% overshoot
+  2         the same with 0.75 pF, tt                        5.7%; 3.5%, 11%, 7.6% drift (3 periods)
+  3         150 ohm, ratio 0.8, 0.73 pF, tt                  12%; settle 21%, too slow
+  4         100 ohm, ratio 0.8, 0.49 pF, tt                  6.1%; 2.2%, 9%, 0.8%
+  5         100 ohm, 350/1.3k attenuator, 0.26 pF            tt 5.9%, ss_cold 36% (tap 1 ran away
+                                                             with the regressor 30 ps early),
+                                                             ff_cold 15.5% (ringing)
+  6         second section of 300 ohm, 1.0 pF                tt 8.3%, ss_cold 11.5%, ff_cold 6.8%,
+                                                             but skews up to +58 ps at ff_cold
+  7         second section of 150 ohm, 0.49 pF               ff_cold 29.5% (ringing)
+  built     second section of 150 ohm, 1.0 pF                every corner under 20% (README)
+  ========= ================================================ ========================================
+
+  The loop gain is highest at ff_cold and its echo mode slowest at tt and the ss corners, so no
+  C_int meets the pre-run drift, settle and overshoot rows together. The built point keeps EVM
+  within its limit at every corner and leaves ff_cold ringing.
+- A capacitor on the quad bases, to delay the regressor, put capacitance on the delay line and
+  raised its ripple at tt from 4.5 to 10.6 ps. A second resistor in front of the quad bases delays
+  the regressor without that, as long as it stays small.
+- At ff_cold the weight map's fresh DC solve at each weight stalled on npn13G2 self-heating in the
+  wcm follower. The map now steps the preset sources outwards from zero with no reset, so each
+  solve starts from the last one, and it completes at every corner.
+- The error core's timing fitted on the lane's last 100 symbols left 25 to 50% residual, because
+  near convergence e is a small remainder. The lane bench fits the error core on symbols 1 to 100,
+  where the weights still carry e well away from zero (about 10% residual), and the forward sum
+  and the regressors on symbols 201 to 300.
 
 Lane and benches
 ----------------

@@ -33,12 +33,14 @@ def main(waves, folder):
     figure.savefig(folder / "lane_eye.png")
 
     # WEIGHTS
+    # The weight voltages are read as h through the bench's DC weight maps.
     figure, axis = plt.subplots(figsize=(5, 3.5), dpi=100)
-    for key, label in (("pre_w0", "w0 pre-run"), ("pre_w1", "w1 pre-run"), ("w0", "w0 EVM run"), ("w1", "w1 EVM run")):
+    for key, label in (("pre_w0", "h0 pre-run"), ("pre_w1", "h1 pre-run"), ("w0", "h0 EVM run"), ("w1", "h1 EVM run")):
         times = run["pre_t"] if key.startswith("pre") else run["t"]
-        axis.plot((times - start) / period, run[key] * 1e3, label=label, lw=1)
+        table = run["h_table" + key[-1]]
+        axis.plot((times - start) / period, np.interp(run[key], table[:, 0], table[:, 1]), label=label, lw=1)
     axis.set_xlabel("symbol")
-    axis.set_ylabel("weight, differential (mV)")
+    axis.set_ylabel("weight as h (pins to x_eq)")
     axis.legend(fontsize=8)
     axis.set_title("Weight trajectories")
     figure.tight_layout()

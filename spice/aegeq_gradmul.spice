@@ -1,27 +1,24 @@
 .subckt aegeq_gradmul e_p e_n r_p r_n g_p g_n nb pb vdd vss
 
-* REGRESSOR BUFFER
-* An NMOS pair, because an npn CE stage with its base and collector both at H would take its
-* collector more than 0.2 V under its base at 1.3 A. The gate resistors and the buffer's gate
-* capacitance form the first pole of the regressor delay, and the drain loads with the quad's base
-* capacitance form the second. Together they hold r at the quad about 50 ps behind e.
-xr_in r_p r_n vss rppd w=1u l=7.423u b=0                                           ; 2 kohm, the delay line's design load
-xr_gp r_p a_p vss rppd w=1u l=9.346u b=0                                           ; 2.5 kohm, isolates the gate capacitance
-xr_gn r_n a_n vss rppd w=1u l=9.346u b=0
-xm_bp d_n a_p s_p vss sg13_hv_nmos w=14u l=0.45u ng=2 as=1.68p ad=1.68p ps=15.2u pd=15.2u
-xm_bn d_p a_n s_n vss sg13_hv_nmos w=14u l=0.45u ng=2 as=1.68p ad=1.68p ps=15.2u pd=15.2u
-xr_sp s_p t_b vss rppd w=4u l=0.962u b=0                                           ; 80 ohm, gain 1.25
-xr_sn s_n t_b vss rppd w=4u l=0.962u b=0
-xn_tb t_b nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=3   ; 0.3 mA
-xr_dp vdd d_p vss rppd w=2u l=9.985u b=0                                           ; 1333 ohm, d at H
-xr_dn vdd d_n vss rppd w=2u l=9.985u b=0
-xr_bp d_p b_p vss rppd w=1u l=0.885u b=0                                           ; 300 ohm
-xr_bn d_n b_n vss rppd w=1u l=0.885u b=0
+* REGRESSOR ATTENUATOR
+* Passive, so the regressor path has no pole slower than the error path's. It passes 0.65 of the
+* regressor and loads the delay line with 2 kohm, as a tap multiplier's attenuator does. The quad
+* bases' 90 fF hang behind a second resistor, so the delay line sees a resistive load while the
+* second section's 14 ps lands the regressor about 15 ps late of e at tt. The error path is
+* untuned, about 15 ps slower at ss_cold and 15 ps faster at the ff corners, and a regressor
+* 30 ps early lets tap 1 run away.
+xr_sp r_p a_p vss rppd w=1u l=1.086u b=0                                           ; series, 350 ohm
+xr_sn r_n a_n vss rppd w=1u l=1.086u b=0
+xr_sh a_p a_n vss rppd w=1u l=4.797u b=0                                           ; shunt, 1.3 kohm
+xr_bp a_p b_p vss rppd w=2u l=0.86u b=0                                            ; 150 ohm to the quad bases
+xr_bn a_n b_n vss rppd w=2u l=0.86u b=0
 
 * QUAD
 * 16 unit devices a group, because every npn13G2 instance draws its own 10 percent area error.
-* The emitter resistors stretch the linear range to the regressor's swing, which shrinks the
-* quad's offset against full scale. That offset is the one drift term that the data does not chop.
+* Its offset at zero regressor is the one drift term that the data does not chop. Each group runs
+* at 175 uA, and 100 ohm of degeneration lets the regressor at A nearly switch the quad, which
+* keeps that offset small against full scale. Less degeneration raises the loop gain but worsens
+* the drift, more makes the loop too slow.
 xq_100 g_n b_p m_1 vss npn13G2 Nx=1
 xq_101 g_n b_p m_1 vss npn13G2 Nx=1
 xq_102 g_n b_p m_1 vss npn13G2 Nx=1
@@ -86,30 +83,30 @@ xq_412 g_n b_n m_4 vss npn13G2 Nx=1
 xq_413 g_n b_n m_4 vss npn13G2 Nx=1
 xq_414 g_n b_n m_4 vss npn13G2 Nx=1
 xq_415 g_n b_n m_4 vss npn13G2 Nx=1
-xr_e1 m_1 q_a vss rppd w=6u l=22.81u b=0                        ; 1000 ohm, wide for matching
-xr_e2 m_2 q_a vss rppd w=6u l=22.81u b=0
-xr_e3 m_3 q_b vss rppd w=6u l=22.81u b=0
-xr_e4 m_4 q_b vss rppd w=6u l=22.81u b=0
+xr_e1 m_1 q_a vss rppd w=12u l=4.6u b=0                          ; 100 ohm, wide for matching
+xr_e2 m_2 q_a vss rppd w=12u l=4.6u b=0
+xr_e3 m_3 q_b vss rppd w=12u l=4.6u b=0
+xr_e4 m_4 q_b vss rppd w=12u l=4.6u b=0
 
 * FOLDED ERROR PAIR
-* A higher e_p leaves more of the 0.2 mA sink in side a.
-xp_a q_a e_p s_e vdd sg13_hv_pmos w=160u l=0.45u ng=8 as=19.2p ad=19.2p ps=172u pd=172u
-xp_b q_b e_n s_e vdd sg13_hv_pmos w=160u l=0.45u ng=8 as=19.2p ad=19.2p ps=172u pd=172u
-xp_t s_e pb vdd vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7u m=2    ; 0.2 mA
-xn_a q_a nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=2      ; 0.2 mA sink
-xn_b q_b nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=2
+* A higher e_p leaves more of the 0.7 mA sink in side a.
+xp_a q_a e_p s_e vdd sg13_hv_pmos w=240u l=0.45u ng=12 as=28.8p ad=28.8p ps=258u pd=258u    ; steers a third of the tail at full-scale e
+xp_b q_b e_n s_e vdd sg13_hv_pmos w=240u l=0.45u ng=12 as=28.8p ad=28.8p ps=258u pd=258u
+xp_t s_e pb vdd vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7u m=7    ; 0.7 mA
+xn_a q_a nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=7      ; 0.7 mA sink
+xn_b q_b nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=7
 
 * LOADS
 * Wide resistors for matching, because their DC drop is the largest static term after the quad.
-xr_lp vdd g_p vss rppd w=10u l=76.65u b=0                          ; 2000 ohm, g at vdd - 0.2 V
-xr_ln vdd g_n vss rppd w=10u l=76.65u b=0
-xc_g g_p g_n cap_cmim w=10u l=10u                              ; output pole
+* No capacitor here: the gradient node's RC is a lag inside the adaptation loop.
+xr_lp vdd g_p vss rppd w=10u l=23u b=0                             ; 600 ohm, g at vdd - 0.2 V
+xr_ln vdd g_n vss rppd w=10u l=23u b=0
 
 * WIRE LOADS
 xcw_rp r_p vss cparasitic c=3f
 xcw_rn r_n vss cparasitic c=3f
-xcw_dp d_p vss cparasitic c=3f
-xcw_dn d_n vss cparasitic c=3f
+xcw_ap a_p vss cparasitic c=3f
+xcw_an a_n vss cparasitic c=3f
 xcw_bp b_p vss cparasitic c=5f
 xcw_bn b_n vss cparasitic c=5f
 xcw_qa q_a vss cparasitic c=10f

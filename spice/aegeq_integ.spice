@@ -2,18 +2,19 @@
 
 * INPUT PAIR
 * A higher g_p pulls more current out of fold_n, so w_n falls and w_p rises.
-xn_in_p fold_n g_p tail vss sg13_hv_nmos w=240u l=1.5u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u   ; 360 um2 for offset, l short enough for the 100 MHz crossover
-xn_in_n fold_p g_n tail vss sg13_hv_nmos w=240u l=1.5u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u
+xn_in_p fold_n g_p tail vss sg13_hv_nmos w=48u l=1u ng=4 as=10.3p ad=9.1p ps=57u pd=49u   ; 48 um2, 140 fF of gate on the gradient node
+xn_in_n fold_p g_n tail vss sg13_hv_nmos w=48u l=1u ng=4 as=10.3p ad=9.1p ps=57u pd=49u
 xn_tail1 tail nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u              ; unit sink
 xn_tail2 tail nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xn_tail3 tail nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * FOLDING SOURCES
 * Own 5 uA/sq reference at l = 2 um, because the pb unit's low Vov would make these the largest offset term.
 * Its current is a copy of the nlo branch, so it tracks pb over the corners.
 xn_btop vtop nlo vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u               ; 10 uA, copy of the nlo branch
 xp_btop vtop vtop vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp_src_p fold_p vtop vdd vdd sg13_hv_pmos w=76u l=2u ng=4 as=20.1p ad=14.4p ps=116.1u pd=77.52u   ; 200 uA
-xp_src_n fold_n vtop vdd vdd sg13_hv_pmos w=76u l=2u ng=4 as=20.1p ad=14.4p ps=116.1u pd=77.52u
+xp_src_p fold_p vtop vdd vdd sg13_hv_pmos w=95u l=2u ng=4 as=25.1p ad=18p ps=145u pd=97u   ; 250 uA, 100 uA left for the cascode
+xp_src_n fold_n vtop vdd vdd sg13_hv_pmos w=95u l=2u ng=4 as=25.1p ad=18p ps=145u pd=97u
 
 * CASCODES
 xp_cas_p w_p vcp fold_p vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; 100 uA
@@ -46,7 +47,7 @@ xp_cmb_r ncm wcm cmt_b vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=
 xn_cmd ncm ncm vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u         ; 20 uA, 1:2 to the trim sinks
 
 * INTEGRATING CAPACITORS
-xc_int_p w_p vss cap_cmim w=26u l=26u                                          ; C_int, sets the 100 MHz crossover with the load
+xc_int_p w_p vss cap_cmim w=26u l=26u                                          ; C_int, 1.0 pF with 1.2 pF of switches and weight-pair gates; less lets the loop ring at ff_cold
 xc_int_n w_n vss cap_cmim w=26u l=26u
 
 * PRESET SWITCHES

@@ -12,26 +12,28 @@ xdlb x1_p x1_n x2_p x2_n x2f_p x2f_n ntune nb vdd vss aegeq_delay
 xdlc x2_p x2_n x3_p x3_n x3f_p x3f_n ntune nb vdd vss aegeq_delay
 
 * DUMMY LOADS
-* x1: a gradient multiplier's input (its 2 kohm shunt and gate resistors into the buffer's gates)
-xr_g1sh x1_p x1_n vss rppd w=1u l=7.423u b=0
-xr_g1p x1_p dg1_p vss rppd w=1u l=9.346u b=0
-xr_g1n x1_n dg1_n vss rppd w=1u l=9.346u b=0
-xc_g1p dg1_p vss cap_cmim w=4.5u l=4.5u                                      ; 30 fF, buffer gate
-xc_g1n dg1_n vss cap_cmim w=4.5u l=4.5u
+* x1: a gradient multiplier's regressor attenuator and its quad's base load
+xr_g1sp x1_p dg1_p vss rppd w=1u l=1.086u b=0
+xr_g1sn x1_n dg1_n vss rppd w=1u l=1.086u b=0
+xr_g1sh dg1_p dg1_n vss rppd w=1u l=4.797u b=0
+xr_g1bp dg1_p qg1_p vss rppd w=2u l=0.86u b=0
+xr_g1bn dg1_n qg1_n vss rppd w=2u l=0.86u b=0
+xc_g1p qg1_p vss cap_cmim w=7.6u l=7.6u                                      ; 90 fF, quad base load
+xc_g1n qg1_n vss cap_cmim w=7.6u l=7.6u
 
 * x2: a tap multiplier's attenuator and its quad's base load
-xr_t2sp x2_p dt2_p vss rppd w=1u l=3.08u b=0
-xr_t2sn x2_n dt2_n vss rppd w=1u l=3.08u b=0
-xr_t2sh dt2_p dt2_n vss rppd w=2u l=1.91u b=0
-xc_t2p dt2_p vss cap_cmim w=5u l=5u                                          ; 38 fF, quad base load
-xc_t2n dt2_n vss cap_cmim w=5u l=5u
+xr_t2sp x2_p dt2_p vss rppd w=1u l=2.859u b=0
+xr_t2sn x2_n dt2_n vss rppd w=1u l=2.859u b=0
+xr_t2sh dt2_p dt2_n vss rppd w=2u l=2.855u b=0
+xc_t2p dt2_p vss cap_cmim w=4u l=4u                                          ; 25 fF, quad base load
+xc_t2n dt2_n vss cap_cmim w=4u l=4u
 
 * x3: a tap multiplier's attenuator and a delay cell's input
-xr_t3sp x3_p dt3_p vss rppd w=1u l=3.08u b=0
-xr_t3sn x3_n dt3_n vss rppd w=1u l=3.08u b=0
-xr_t3sh dt3_p dt3_n vss rppd w=2u l=1.91u b=0
-xc_t3p dt3_p vss cap_cmim w=5u l=5u
-xc_t3n dt3_n vss cap_cmim w=5u l=5u
+xr_t3sp x3_p dt3_p vss rppd w=1u l=2.859u b=0
+xr_t3sn x3_n dt3_n vss rppd w=1u l=2.859u b=0
+xr_t3sh dt3_p dt3_n vss rppd w=2u l=2.855u b=0
+xc_t3p dt3_p vss cap_cmim w=4u l=4u
+xc_t3n dt3_n vss cap_cmim w=4u l=4u
 xc_d3p x3_p vss cap_cmim w=2.2u l=2.2u                                       ; 7 fF, delay input
 xc_d3n x3_n vss cap_cmim w=2.2u l=2.2u
 
@@ -42,7 +44,7 @@ xadd o_p o_n out_p out_n nb vdd vss aegeq_adder
 
 * ERROR AND GRADIENTS
 * e reaches the gradient multipliers about 110 ps after x0, so tap 0 takes x2 and tap 1 takes x3,
-* each further delayed inside the gradient multiplier so that it lands late of e.
+* which land a little late of e after the multipliers' own attenuators.
 xerr out_p out_n e_p e_n nb pb vdd vss aegeq_errcore
 xgrad0 e_p e_n x2_p x2_n g0_p g0_n nb pb vdd vss aegeq_gradmul
 xgrad1 e_p e_n x3_p x3_n g1_p g1_n nb pb vdd vss aegeq_gradmul

@@ -42,49 +42,79 @@ in_p/n -50R-| input |--+->| delay A |--+->| delay B |--+->| delay C |--+
 
 The data levels are referenced to vdd: collectors and npn bases sit at H = vdd - 0.2 V, and
 emitter-follower outputs at M = H - VBE drive only MOS gates. Each tap multiplier is a Gilbert cell
-with the data on an undegenerated npn quad, fed through a resistive attenuator, and the weight on
-a folded hv PMOS pair, so that no path stacks more than two VBE. The blocks, their ports and the
-lane's levels are in [doc/blocks.rst](doc/blocks.rst).
+with the data on a two-emitter npn quad behind a divide-by-5 attenuator, and the weight on a
+folded hv PMOS pair, so that no path stacks more than two VBE. Each gradient multiplier takes its
+regressor from the delay line through a passive two-section attenuator, which lands it about
+15 ps late of e at tt, and puts e on its own folded PMOS pair. A bandgap-derived V/R reference
+in the bias block makes A a resistor ratio. The blocks, their ports, the levels and the loop's
+timing are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), made by `signoff run
-signoff/aegeq.toml` on this revision with one ngspice thread per run. Rows in **bold** miss their
-limit and stand in `signoff/pending`. CPU is per corner, or per sample for drift.
+All figures are from the schematic (no layout is drawn yet). Each comes from one
+`signoff sim signoff/aegeq.toml BENCH --corner CORNER` run of this revision, one bench at one
+corner, with one ngspice thread a run; drift from `signoff sim signoff/aegeq.toml drift` with its
+40 fixed-seed samples. Rows in **bold** miss their limit and stand in `signoff/pending`. CPU is
+per corner, or per sample for drift, measured with up to ten runs sharing eight cores.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
 |---|---|---|---|---|---|---|---|
-| delay_mean (ps) | 47 to 53 | 49.98 | 49.83 | 50.00 | 49.77 | 49.68 | 143 to 200 s |
-| **delay_ripple** (ps) | at most 4 | 2.80 | 4.22 | 5.71 | 7.21 | 7.15 | (same run) |
-| itune_range (uA) | 50 to 400 | 281 | 241 | 185 | 366 | 317 | (same run) |
-| ota_gain (dB) | at least 60 | 69.5 | 67.8 | 66.4 | 70.8 | 68.7 | 18 to 20 s |
-| ota_pm (deg) | at least 60 | 72.6 | 73.1 | 74.0 | 72.0 | 73.1 | (same run) |
-| cmfb_pm (deg) | at least 45 | 66.3 | 67.6 | 67.8 | 65.9 | 66.0 | (same run) |
-| tapmul_linearity (%) | at most 5 | 3.6 | 4.0 | 2.3 | 4.4 | 2.3 | 6 to 14 s |
-| **errgen_zero** (x A) | 0.95 to 1.05 | 0.992 | 1.066 | 1.093 | 0.907 | 0.917 | 5 to 10 s |
-| **drift** (share of samples) | at least 0.95 | 0.825 at 2.25 V, 0 C | | | | | 9 to 11 s a sample |
-| **evm_typ, evm** (%) | 20 at tt, 25 | 25.4 | 27.6 | 130 | no run | 48.6 | 1000 to 1240 s |
-| **h1_ratio** | -0.65 to -0.15 | +0.32 | +0.35 | +1.66 | no run | +0.17 | (lane) |
-| **settle** (%) | at most 2 | 14.9 | 11.1 | 247 | no run | 13.8 | (lane) |
-| **release_step** (%) | at most 1 | 0.66 | 1.11 | 1.97 | no run | 0.76 | (lane) |
-| regressor_align (ps) | 10 to 100 | 86 | 70 | 61 | no run | 98 | (lane) |
-| vce_max (V) | at most 1.6 | 1.47 | 1.59 | 1.58 | no run | 1.33 | (lane) |
-| **vcb_min** (V) | at least -0.2 | -0.35 | -0.32 | -0.42 | no run | -0.39 | (lane) |
-| power (mW) | at most 100 at tt | 96.5 | | | | | (lane) |
-| ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | 0.2 s |
+| delay_mean (ps) | 47 to 53 | 50.0 | 49.8 | 49.8 | 49.8 | 49.9 | 89 to 171 s |
+| **delay_ripple** (ps) | at most 4 | 6.9 | 3.8 | 3.2 | 8.6 | 9.6 | (same run) |
+| itune_range (uA) | 50 to 400 | 276 | 231 | 164 | 362 | 316 | (same run) |
+| ota_gain (dB) | at least 60 | 66.6 | 66.3 | 64.6 | 67.0 | 63.7 | 26 to 35 s |
+| ota_pm (deg) | at least 60 | 84.4 | 84.4 | 84.5 | 84.5 | 84.5 | (same run) |
+| cmfb_pm (deg) | at least 45 | 71.6 | 71.7 | 71.5 | 72.2 | 71.5 | (same run) |
+| tapmul_linearity (%) | at most 5 | 2.5 | 1.7 | 1.8 | 3.9 | 2.8 | 13 to 22 s |
+| tapmul_vcb (V) | at least -0.15 | -0.12 | -0.13 | -0.12 | -0.12 | -0.13 | (same run) |
+| errgen_zero (x A) | 0.95 to 1.05 | 0.991 | 0.998 | 1.013 | 0.983 | 0.984 | 35 to 50 s |
+| errcore_skew (ps) | -5 to 5 | 0.6 | 1.6 | 0.8 | 0.0 | -0.5 | (same run) |
+| bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 6 to 8 s |
+| **drift** (share of samples) | at least 0.95 | 0.65 at 2.25 V, 0 C | | | | | 3 to 7 s a sample |
+| evm_typ, evm (%) | 20 at tt, 25 | 8.4 | 11.5 | 10.8 | 19.4 | 8.4 | 1028 to 1308 s |
+| **h1_ratio** | -0.35 to -0.08 | -0.34 | -0.41 | -0.03 | -0.40 | -0.18 | (lane) |
+| **prerun_drift** (%) | at most 1 | 2.1 | 3.3 | 1.5 | 5.6 | 4.0 | (lane) |
+| **settle** (%) | at most 2 | 14.1 | 19.2 | 20.3 | 5.8 | 16.7 | (lane) |
+| **overshoot** (%) | at most 10 | 0 | 0 | 0 | 48 | 0 | (lane) |
+| **release_step** (%) | at most 1 | 0.66 | 1.55 | 3.68 | 0.54 | 0.74 | (lane) |
+| regressor_skew0 (ps) | -30 to 50 | 15 | -3 | -12 | 15 | 25 | (lane) |
+| regressor_skew1 (ps) | -30 to 50 | 13 | -8 | 31 | 15 | 23 | (lane) |
+| vce_max (V) | at most 1.6 | 1.45 | 1.48 | 1.38 | 1.56 | 1.39 | (lane) |
+| **vcb_min** (V) | at least -0.2 | -0.34 | -0.29 | -0.28 | -0.39 | -0.37 | (lane) |
+| power (mW) | at most 100 at tt | 93.6 | | | | | (lane) |
+| ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | under 1 s |
 
-At ff_cold the lane bench stops in its DC weight map, where the wcm follower's self-heating
-stalls the solver, so no lane figure exists there yet. The lane's main function is not there yet: the loop adapts, but within the 300-symbol pre-run it
-settles with h1 on the wrong side, so the echo is not removed. The eye and weights of the tt run
-are below; the design notes say what was tried.
+The lane now equalizes at every corner. At tt its pre-run converges to h0 = 1.39 and
+h1 = -0.47, and the EVM over symbols 201 to 300 after the half preset is 8.4%, of which the
+.noise estimate (1.45 mV rms) adds 0.1 point. The weights move by 1.2% (h0) and 2.2% (h1) of h0
+rms over those symbols. The loop's echo mode is slow, so the pre-run's last two periods still
+differ by 2.1% and the weights are 14% of h0 away at symbol 200. At ff_cold, where the loop gain
+is highest, the weights ring (13% rms movement) and the EVM reaches 19.4%. At ss_hot tap 1 hardly
+equalizes (h1 / h0 = -0.03). The path from x0 to e's linear part is 131 to 175 ps over the
+corners, and the regressor skews come from fits of the EVM run's waveforms with 21 to 24%
+residual. The lane bench takes its figures from a five-period pre-run from h0 = 1, h1 = 0.
 
 ![Lane eye at tt, symbols 201 to 300 (schematic)](doc/img/lane_eye_tt.png)
 ![Weight trajectories at tt (schematic)](doc/img/lane_weights_tt.png)
 
-The two plots were made by `scripts/plot_lane.py` from the tt lane run, as `make lane` does.
-The model rows (model_gap, model_converge, model_evm_ch3), the flow rows and the drawn core are
-not built yet and stand in `signoff/pending`. The whole `signoff run` took 22 minutes on 8 cores
-(112 CPU-minutes).
+The two plots were made by `scripts/plot_lane.py` from the tt lane run of the table, as
+`make lane` does. The model rows (model_gap, model_converge, model_evm_ch3), the flow rows, the
+bandgap amplifier's stability row and the drawn core are not built yet and stand in
+`signoff/pending`.
+
+Current of each block at tt, from its own bench (the input stage's is its design value):
+
+| block | bench figure | current (mA) |
+|---|---|---|
+| aegeq_input | 25 unit sinks | 2.5 |
+| aegeq_delay, three | delay ``icell_ma`` | 3 x 3.79 |
+| aegeq_tapmul, two | tapmul ``tapmul_ma`` | 2 x 3.95 |
+| aegeq_adder | tapmul ``adder_ma`` | 5.79 |
+| aegeq_errcore | errgen ``errcore_ma`` | 3.88 |
+| aegeq_gradmul, two | errgen ``gradmul_ma`` | 2 x 1.46 |
+| aegeq_integ, two | ota ``idd_ua`` | 2 x 0.60 |
+| aegeq_bias | startup ``bias_ma`` | 1.10 |
+| lane | lane ``power_mw`` / 2.5 V | 37.4 |
 
 ## Running it
 
