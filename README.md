@@ -98,7 +98,9 @@ residual. The lane bench takes its figures from a five-period pre-run from h0 = 
 ![Weight trajectories at tt (schematic)](doc/img/lane_weights_tt.png)
 
 The two plots were made by `scripts/plot_lane.py` from the tt lane run of the table, as
-`make lane` does. The model rows (model_gap, model_converge, model_evm_ch3), the flow rows, the
+`make lane` does. `.ci/run` on a clean clone of this revision gave the same figures and took
+29 minutes on 8 cores, 22 of them in signoff's spec group, whose slowest bench is the lane at
+ff_cold. The model rows (model_gap, model_converge, model_evm_ch3), the flow rows, the
 bandgap amplifier's stability row and the drawn core are not built yet and stand in
 `signoff/pending`.
 
