@@ -90,7 +90,7 @@ xr_e4 m_4 q_b vss rppd w=12u l=4.6u b=0
 
 * FOLDED ERROR PAIR
 * A higher e_p leaves more of the 0.7 mA sink in side a.
-xp_a q_a e_p s_e vdd sg13_hv_pmos w=240u l=0.45u ng=12 as=28.8p ad=28.8p ps=258u pd=258u    ; steers a third of the tail at full-scale e
+xp_a q_a e_p s_e vdd sg13_hv_pmos w=240u l=0.45u ng=12 as=28.8p ad=28.8p ps=258u pd=258u    ; wide for gm at 0.35 mA a side; its drain node is a 70 ps lag on e
 xp_b q_b e_n s_e vdd sg13_hv_pmos w=240u l=0.45u ng=12 as=28.8p ad=28.8p ps=258u pd=258u
 xp_t s_e pb vdd vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7u m=7    ; 0.7 mA
 xn_a q_a nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=7      ; 0.7 mA sink

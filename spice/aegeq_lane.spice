@@ -43,8 +43,8 @@ xtap1 x1_p x1_n w1_p w1_n o_p o_n nb pb vdd vss aegeq_tapmul
 xadd o_p o_n out_p out_n nb vdd vss aegeq_adder
 
 * ERROR AND GRADIENTS
-* e reaches the gradient multipliers about 110 ps after x0, so tap 0 takes x2 and tap 1 takes x3,
-* which land a little late of e after the multipliers' own attenuators.
+* e's linear part reaches the gradient multipliers about 150 ps after x0, so tap 0 takes x2 and
+* tap 1 takes x3, which land a little late of e after the multipliers' own attenuators.
 xerr out_p out_n e_p e_n nb pb vdd vss aegeq_errcore
 xgrad0 e_p e_n x2_p x2_n g0_p g0_n nb pb vdd vss aegeq_gradmul
 xgrad1 e_p e_n x3_p x3_n g1_p g1_n nb pb vdd vss aegeq_gradmul
