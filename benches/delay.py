@@ -114,7 +114,8 @@ def circuit(env, itune, source):
         "xc2_n x2_n 0 cparasitic c=30f",
         "",
         "* GRADIENT MULTIPLIER 0, ERROR INPUT AT ITS QUIESCENT LEVEL, OUTPUTS ON THEIR OWN LOADS",
-        "xgm0 wcm wcm x1_p x1_n g0_p g0_n nb pb vdd 0 aegeq_gradmul",
+        "* Both regressor inputs on the cell, as the own and the other tap's branch load a lane cell",
+        "xgm0 wcm wcm x1_p x1_n x1_p x1_n g0_p g0_n nb pb vdd 0 aegeq_gradmul",
     ]
     return lines
 

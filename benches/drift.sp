@@ -17,7 +17,8 @@ rsn sn y_n 111
 xcore y_p y_n ec_p ec_n nb pb vdd 0 aegeq_errcore
 
 * ERROR AND REGRESSOR DRIVE
-* e through the follower's output resistance, r at H through the delay cell's
+* e through the follower's output resistance, r at H through the delay cell's. The other tap's
+* regressor rests at H, so full scale is the own regressor alone.
 vep es_p 0 1.1
 ven es_n 0 1.1
 rep es_p e_p 50
@@ -28,13 +29,18 @@ rr0p rs_p r0_p 160
 rr0n rs_n r0_n 160
 rr1p rs_p r1_p 160
 rr1n rs_n r1_n 160
+vrx rx_s 0 {vdd - 0.2}
+rx0p rx_s rx0_p 160
+rx0n rx_s rx0_n 160
+rx1p rx_s rx1_p 160
+rx1n rx_s rx1_n 160
 
 * BOTH WEIGHTS
 * Outputs held at a copy of wcm, so the source currents are the OTA currents into C_int. A direct
 * tie would push both OTAs' output currents into the wcm follower, and the operating point then
 * fails at 0 C.
-xgrad0 e_p e_n r0_p r0_n g0_p g0_n nb pb vdd 0 aegeq_gradmul
-xgrad1 e_p e_n r1_p r1_n g1_p g1_n nb pb vdd 0 aegeq_gradmul
+xgrad0 e_p e_n r0_p r0_n rx0_p rx0_n g0_p g0_n nb pb vdd 0 aegeq_gradmul
+xgrad1 e_p e_n r1_p r1_n rx1_p rx1_n g1_p g1_n nb pb vdd 0 aegeq_gradmul
 xint0 g0_p g0_n w0_p w0_n wcm wcm 0 0 wcm nb pb vdd vdig 0 aegeq_integ
 xint1 g1_p g1_n w1_p w1_n wcm wcm 0 0 wcm nb pb vdd vdig 0 aegeq_integ
 ehold hold 0 wcm 0 1

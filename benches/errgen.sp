@@ -54,8 +54,8 @@ rr0p r0p_s r0p 160
 rr0n r0n_s r0n 160
 rr1p r1_s r1p 160
 rr1n r1_s r1n 160
-xgrad0 e_p e_n r0p r0n g0p g0n nb pb vdd_g 0 aegeq_gradmul
-xgrad1 e_p e_n r1p r1n g1p g1n nb pb vdd_g 0 aegeq_gradmul
+xgrad0 e_p e_n r0p r0n r1p r1n g0p g0n nb pb vdd_g 0 aegeq_gradmul
+xgrad1 e_p e_n r1p r1n r0p r0n g1p g1n nb pb vdd_g 0 aegeq_gradmul
 xcw_g0p g0p 0 cparasitic c=20f
 xcw_g0n g0n 0 cparasitic c=20f
 xcw_g1p g1p 0 cparasitic c=20f

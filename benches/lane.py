@@ -22,6 +22,7 @@ ECHO = 0.3              # channel 1 + 0.3 z^-1/2
 EDGE = 20e-12           # source edges
 CLOCK = 2e-9            # control clock, 500 MHz
 PRESET_CYCLES = 3       # preset length in the lane runs; the RTL default is longer
+CROSS = 0.7             # share of the other tap in each gradient multiplier's regressor
 RELEASE_DELAY = 1e-9    # level shifter and switch delay after en1 falls at the lane's pin
 LATEST_START = 7.5e-9   # the transient covers symbol 1 starting no later than this
 SYMBOLS = 300
@@ -256,7 +257,7 @@ def npn_nodes(env):
 
 
 # Regressors at the gradient multipliers' quad bases
-REGRESSORS = ["xl.xgrad0.b_p", "xl.xgrad0.b_n", "xl.xgrad1.b_p", "xl.xgrad1.b_n"]
+REGRESSORS = ["xl.xgrad0.a_p", "xl.xgrad0.a_n", "xl.xgrad1.a_p", "xl.xgrad1.a_n"]
 
 
 def transient(env, name, itune, wpre, data, stop, extra_save=()):
@@ -333,7 +334,9 @@ def timing(run, start):
     zero; near convergence e is a small remainder that one cubic and one pole describe poorly.
     The sum and the regressors are fitted over symbols 201 to 300, where the weights hold still.
     Each regressor is timed from the delay line output of its own tap (x0 for tap 0, x1 for
-    tap 1), so a positive skew means that it reaches its quad late.
+    tap 1), so a positive skew means that it reaches its quad late. A quad's regressor is its own
+    tap less CROSS times the other's, two cells down the line, so it is fitted against the same
+    mix of x0 and x1.
     """
     def part(first, last):
         window = (run["t"] >= start + (first - 1) * T) & (run["t"] < start + last * T)
@@ -343,8 +346,8 @@ def timing(run, start):
     error = fit_error_timing(early["t"], early["y"], early["e"], max_residual=FIT_RESIDUAL)
     forward = fit_sum_delay(late["t"], [late["x0"], late["x1"]], late["y"], max_residual=FIT_RESIDUAL)
     paths = [delay + error.t1 + error.tau for delay in forward.group_delay]
-    regressors = [fit_delay(late["t"], late[source], late[target], max_residual=FIT_RESIDUAL)
-                  for source, target in (("x0", "r0"), ("x1", "r1"))]
+    regressors = [fit_delay(late["t"], late[own] - CROSS * late[other], late[target], max_residual=FIT_RESIDUAL)
+                  for own, other, target in (("x0", "x1", "r0"), ("x1", "x0", "r1"))]
     skews = [fit.group_delay - path for fit, path in zip(regressors, paths)]
     return paths[0], skews, max(fit.residual for fit in [forward, error, *regressors])
 

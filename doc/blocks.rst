@@ -54,7 +54,7 @@ aegeq_delay   a_p a_n x_p x_n xf_p xf_n ntune nb vdd vss             T/2 delay, 
 aegeq_tapmul  d_p d_n w_p w_n o_p o_n nb pb vdd vss                  data times weight, current out
 aegeq_adder   o_p o_n y_p y_n nb vdd vss                             common loads and CE gain stage
 aegeq_errcore y_p y_n e_p e_n nb pb vdd vss                          e = x_eq (A^2 - x_eq^2)
-aegeq_gradmul e_p e_n r_p r_n g_p g_n nb pb vdd vss                  g = e r on resistive loads
+aegeq_gradmul e_p e_n r_p r_n rx_p rx_n g_p g_n nb pb vdd vss        g = e (r - 0.7 rx) on resistive loads
 aegeq_integ   g_p g_n w_p w_n wpre_p wpre_n en1 en2 wcm nb pb        Gm-C integrator, preset, shifters
               vdd vdig vss
 ============= ====================================================== ==================================
@@ -70,9 +70,11 @@ real or dummy, so the three delay cells see equal loads and keep equal delays.
 node          load in the lane
 ============= =============================================================================
 x0            delay A input, tap multiplier 0 data input
-x1            delay B input, tap multiplier 1 data input, dummy gradient multiplier input
-x2            delay C input, gradient multiplier 0 regressor input, dummy tap multiplier input
-x3            gradient multiplier 1 regressor input, dummy tap multiplier and delay inputs
+x1            delay B input, tap multiplier 1 data input, dummy regressor network
+x2            delay C input, regressor networks (own branch of 0, cross branch of 1), dummy tap
+              multiplier input
+x3            regressor networks (own branch of 1, cross branch of 0), dummy tap multiplier and
+              delay inputs
 x_eq          out_p and out_n (a tap multiplier data input and 50 fF per side), error core
 ============= =============================================================================
 
@@ -82,18 +84,25 @@ Loop timing
 The path from x0 to e's linear part lasts about 150 ps at tt in the running lane (x0 to x_eq
 about 33 ps, the error core about 115 ps with its output pole), and it is untuned. Tap 0 takes
 its regressor from x2 and tap 1 from x3, the output of a third delay cell. Each gradient
-multiplier feeds its quad through a passive attenuator (350 ohm series, 1.3 kohm shunt, then
-150 ohm to the quad bases), which passes 0.65 of the regressor, loads the delay line with 2 kohm
-at DC and keeps the quad bases' 90 fF off it. The two sections land the regressor about 15 ps
-late of e at tt.
+multiplier's quad sees its own regressor less 0.7 of the other tap's, formed by a passive network
+(620 ohm from the own tap and 885 ohm from the other tap's opposite side to each quad base). The
+network passes 0.59 of r - 0.7 rx, loads each delay output with about 750 ohm a side and, with the
+quad bases' 90 fF, lands each regressor within about 10 ps of e's linear part at tt.
+
+The cross term is there for the loop's speed. The two regressors lie T/2 apart on a band-limited
+signal and correlate by about 0.8, so with plain regressors the echo mode (the weights' difference)
+is about 20 times slower than the gain mode. With r - 0.7 rx the spread falls to about 4, and the
+loop gain can rise without the gain mode ringing. The loop still settles at the same weights,
+because both products of e with r - 0.7 rx and rx - 0.7 r average to zero exactly where those with
+r and rx do.
 
 The loop's tolerance to this timing is one-sided. A regressor about 30 ps early lets tap 1 run
-away, as it did at ss_cold before the second section, while up to about 50 ps late it converges
+away, as it did at ss_cold with an earlier attenuator, while up to about 50 ps late it converges
 to the equalizing weights with a smaller h1. The lane bench fits both timings on its own
 waveforms and holds each regressor between 30 ps early and 50 ps late of e's linear part.
 
 Each weight integrates g, the gradient multiplier's output on 600 ohm loads, through a Gm-C
 stage. Every lag in that path counts against the loop's fast mode: the folded pair's drain node
 (about 70 ps), the gradient node with the OTA's 48 um2 input pair (about 200 ps) and the OTA's
-second pole (0.66 to 0.91 GHz over corners). The loop gain is set by C_int (1.0 pF) together
+second pole (0.66 to 0.91 GHz over corners). The loop gain is set by C_int (0.25 pF) together
 with about 1.2 pF of switches and weight-pair gates on each weight node.

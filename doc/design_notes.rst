@@ -91,7 +91,8 @@ first cut 2 kohm shunt and 2.5 kohm gate resistors into the buffer         2.8 a
 600/4.8k  600 ohm series, 4.8 kohm shunt (6 kohm DC load)                  17.8 and 16.9 ps
 600/800   600 ohm series, 800 ohm shunt (ratio 0.4)                        2.6 and 4.6 ps
 350/1.3k  350 ohm series, 1.3 kohm shunt                                   4.5 and 7.0 ps
-built     350/1.3k, then 150 ohm to the quad bases                         6.9 and 8.6 ps
+350/1.3k+ 350/1.3k, then 150 ohm to the quad bases                         6.9 and 8.6 ps
+built     620 ohm own and 885 ohm cross branches, 750 ohm a side            (CI run, README)
 ========= ============================================================ ===========================
 
 The built load gives 3.8 and 3.2 ps at ss_cold and ss_hot, which now meet the row, and 9.6 ps at
@@ -132,8 +133,13 @@ attempt   gradient multiplier                                          samples u
 5         150 ohm, ratio 0.8                                           34 of 40
 6         100 ohm, ratio 0.8 (250 ohm: 33, 100 ohm ratio 0.65: 32)     32 of 40
 7         100 ohm, ratio 0.4, the best delay-line load                 24 of 40
-built     100 ohm, ratio 0.65, second section, bandgap bias            26 of 40
+8         100 ohm, network r - 0.7 rx, 800 ohm loads                   27 of 40
+built     100 ohm, network r - 0.7 rx, 600 ohm loads                   (CI run, README)
 ========= ============================================================ ===========================
+
+Attempt 8 drives the own regressor to A with the other tap's at rest, so its full scale passes
+0.59 of the regressor against 0.65 before. The loads set neither the offset nor the full scale
+as a ratio.
 
 The quad's offset at zero regressor (zero_pct, sigma about 1.4%) still binds, and the smaller OTA
 input pair adds about 0.7% sigma to the chopped rate. The drift depends most on how far the
@@ -213,6 +219,42 @@ Adaptation loop
   The loop gain is highest at ff_cold and its echo mode slowest at tt and the ss corners, so no
   C_int meets the pre-run drift, settle and overshoot rows together. The built point keeps EVM
   within its limit at every corner and leaves ff_cold ringing.
+- The circuit's regressors correlate less than the model's (0.64 between x0 and x1 in the lane
+  at tt, against about 0.8 in the model), yet the echo mode stayed slow. The gradient multipliers
+  now take r - 0.7 rx, the own regressor less 0.7 of the other tap's, from a passive network
+  (620 ohm own, 885 ohm cross). That leaves the loop's fixed point where it was and moves loop
+  gain from the gain mode into the echo mode. Lane runs at tt (and the corners named):
+
+  ========= ================================================ ========================================
+  run       network, gradient loads, C_int                   result
+  ========= ================================================ ========================================
+  A         cross 0.7, 600 ohm, 1.0 pF                       EVM 2.6%, settle 2.3%, pre-run drift
+                                                             3.8%, overshoot 4.7%
+  B         cross 0.7, 800 ohm, 0.25 pF                      2.0%, 0.6%, 2.4%, 3.1%; ss_hot 4.1%,
+                                                             settle 7.6%, overshoot 14%, h1 / h0
+                                                             -0.06; ff_cold stopped in the DC map
+  C         cross 0.7, 800 ohm, 0.45 pF                      1.8%, 0.3%, 2.8%, 2.7%; ss_hot 3.8%,
+                                                             settle 7.0%, overshoot 11.6%; ff_cold
+                                                             stopped in the DC map
+  D         cross 0.5, 800 ohm, 0.45 pF                      tt and ss_hot passed the bench's 40
+                                                             minutes (quarter-step DC map); the tt
+                                                             pre-run's last step was 20% smaller
+                                                             than C's
+  E, built  cross 0.7, 600 ohm, 0.25 pF                      ff_cold 2.2%, settle 0.5%, pre-run
+                                                             drift 0.15%, overshoot 7.6%
+  ========= ================================================ ========================================
+
+  Every variant equalizes far better than the plain regressors (8.4% at tt, 19.4% at ff_cold).
+  The pre-run's last step at tt is still 2 to 4% of h0: from h0 = 1, h1 = 0 the echo mode has
+  about 0.45 of h0 to travel with a time constant near 250 symbols, which a five-period pre-run
+  does not finish. At ss_hot h0 overshoots by about 12% with the loop gain that tt needs.
+- With 800 ohm gradient loads the lane's DC weight map failed at ff_cold at a weight of -0.34 V
+  (npn13G2 self-heating in the bandgap core). Quarter steps between the map's levels cured it, but
+  each DC point at ff_cold takes about a minute and the map took over 25 minutes. The 600 ohm loads
+  keep the lane's DC solution as before, and the map completes in whole steps.
+- With the regressor network as its load the trim at ff_cold stops at 400 uA, where the delay cell
+  gives 48.6 ps against the 50 ps target (delay_mean holds, 47 to 53 ps).
+
 - A capacitor on the quad bases, to delay the regressor, put capacitance on the delay line and
   raised its ripple at tt from 4.5 to 10.6 ps. A second resistor in front of the quad bases delays
   the regressor without that, as long as it stays small.
@@ -223,6 +265,69 @@ Adaptation loop
   near convergence e is a small remainder. The lane bench fits the error core on symbols 1 to 100,
   where the weights still carry e well away from zero (about 10% residual), and the forward sum
   and the regressors on symbols 201 to 300.
+
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with slow passives and fast with fast. We ran each
+block's shortest bench once, outside CI, at the crossings that the supply and temperature ranges
+allow, from a configuration outside the project with the same benches and its own corners:
+
+================== ===== ===== ========== ======= =======
+corner             MOS   hbt   res, cap   vdd     temp
+================== ===== ===== ========== ======= =======
+ff_low_hot         ff    bcs   bcs        2.25 V  85 C
+ss_bcsrc_low_cold  ss    wcs   bcs        2.25 V  0 C
+ss_bcsrc_high_hot  ss    wcs   bcs        2.75 V  85 C
+ff_wcsrc_low_cold  ff    bcs   wcs        2.25 V  0 C
+ff_wcsrc_high_hot  ff    bcs   wcs        2.75 V  85 C
+================== ===== ===== ========== ======= =======
+
+Slow and cold is the locked ss_cold. The runs were made on the schematic before the gradient
+multipliers' regressor network was changed, while the delay cell's and the tap multiplier's
+estimated wire loads were being taken out for their layout, so some delay and tap multiplier runs
+lack those 3 to 5 fF estimates. The lane ran once, at ss_bcsrc_high_hot, where the short benches
+looked worst.
+
+=================== ================ ========== ========== ========== ========== ==========
+row                 limit            ff_low     ss_bcsrc   ss_bcsrc   ff_wcsrc   ff_wcsrc
+                                     hot        low_cold   high_hot   low_cold   high_hot
+=================== ================ ========== ========== ========== ========== ==========
+delay_mean (ps)     47 to 53         49.8       49.8       49.9       49.7       49.9
+delay_ripple (ps)   at most 4        **9.5**    **11.6**   **12.8**   2.4        1.1
+itune_range (uA)    50 to 400        390        358        297        321        270
+ota_gain (dB)       at least 60      64.4       66.2       64.3       67.2       64.6
+ota_pm (deg)        at least 60      84.1       83.8       84.3       84.5       85.0
+cmfb_pm (deg)       at least 45      69.3       68.2       69.6       72.5       74.9
+errgen_zero (x A)   0.95 to 1.05     0.968      0.980      1.013      0.982      1.001
+errcore_skew (ps)   -5 to 5          -0.6       2.0        1.4        -0.4       -1.0
+tapmul_linearity    at most 5%       2.9        1.1        1.3        **5.2**    3.3
+tapmul_vcb (V)      at least -0.15   -0.126     -0.133     -0.117     -0.115     -0.117
+bias_startup        1                1          1          1          1          1
+drift, 8 samples    at least 0.95    **0.38**   **0.63**   **0.38**   **0.63**   **0.50**
+=================== ================ ========== ========== ========== ========== ==========
+
+- The delay ripple is a tilt that follows the passives: with bcs resistors and capacitors the
+  emitter zeros of stages 1 and 3 sit too high, while the trim moves only the collector
+  varactors. In a scratch copy, emitter capacitors 25% larger cut ss_bcsrc_high_hot from 12.8 to
+  5.4 ps, but a fixed value cannot serve both passive corners. The mend is a zero that follows
+  the trim (part of each emitter capacitor as a varactor on vc). Not done yet.
+- At ff_low_hot the trim lands at 390 of the 400 uA range, with 0.5 ps of delay left above 50 ps.
+- The tap multiplier's data quad has no emitter resistors, and with wcs rppd its bandgap-derived
+  current falls to 3.58 mA, so at 0 C it reaches 5.2%. About 20 to 30 ohm in each quad emitter
+  would mend it. Not done yet.
+- Drift misses at every crossing, as it does at tt. At 85 C the full-scale gradient current falls
+  to 50 to 66 uA (87 to 94 uA at 0 C), because the error core's bias does not rise with
+  temperature, while the zero-regressor offset stays near 2 uA.
+- The ±0.3 V weight swing reaches only h = 1.21 at ss_bcsrc_high_hot (1.35 at ss_hot), below the
+  1.6 that the tap multiplier rows were meant to cover, and the tap multiplier bench judged only
+  the weights that it reached. Row tapmul_range now gates that figure.
+- The lane at ss_bcsrc_high_hot gave EVM 6.6% and vce_max 1.41 V, but both regressors were late
+  (54.6 and 83.2 ps against 50): fast passives shorten the untuned x0 to e path to 114 ps, while
+  the trimmed line stays at 50 ps a cell. h1 / h0 was -0.07. A replica of the untuned stages in
+  the regressor path would move both sides together. Not done yet.
+
+Each miss stands in signoff/pending under a crossed key.
 
 Lane and benches
 ----------------

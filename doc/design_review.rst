@@ -244,16 +244,18 @@ fixes below.
        regressor path, slower than the error path, which slows the echo mode three to four
        times.
      - serious
-     - The buffer is gone. A passive two-section attenuator feeds each gradient quad, with poles
-       near 33 and 14 ps, and each regressor is timed by its delay-line tap and the attenuator.
+     - The buffer is gone. A passive resistor network feeds each gradient quad, with one pole
+       near 35 ps at the quad bases, and each regressor is timed by its delay-line tap and that
+       network.
      - Lane ``regressor0_skew_ps`` and ``regressor1_skew_ps`` from the lane's own waveforms
        (rows regressor_skew0 and regressor_skew1, -30 to +50 ps) at every corner.
    * - DR-15
      - The loop was several times too slow for a 300-symbol record.
      - serious
-     - Faster gradient path (see DR-21). C_int stays at 1.0 pF, because the loop gain is highest
-       at ff_cold, where a smaller one lets the weights ring. The echo mode remains about 17 times
-       slower than the gain mode, so settle and the pre-run drift are still open.
+     - Faster gradient path (see DR-21). Each gradient quad takes its own regressor less 0.7 of
+       the other tap's, which moves loop gain from the gain mode into the echo mode without
+       moving the fixed point, and C_int falls from 1.0 to 0.25 pF. Settle is met at tt and
+       ff_cold; the pre-run drift at tt and the overshoot at ss_hot are still open.
      - Lane ``settle_pct`` (row settle), ``w0_move_pct`` and ``w1_move_pct``, and EVM (rows
        evm_typ and evm) at every corner.
    * - DR-16

@@ -1,17 +1,16 @@
-.subckt aegeq_gradmul e_p e_n r_p r_n g_p g_n nb pb vdd vss
+.subckt aegeq_gradmul e_p e_n r_p r_n rx_p rx_n g_p g_n nb pb vdd vss
 
-* REGRESSOR ATTENUATOR
-* Passive, so the regressor path has no pole slower than the error path's. It passes 0.65 of the
-* regressor and loads the delay line with 2 kohm, as a tap multiplier's attenuator does. The quad
-* bases' 90 fF hang behind a second resistor, so the delay line sees a resistive load while the
-* second section's 14 ps lands the regressor about 15 ps late of e at tt. The error path is
-* untuned, about 15 ps slower at ss_cold and 15 ps faster at the ff corners, and a regressor
-* 30 ps early lets tap 1 run away.
-xr_sp r_p a_p vss rppd w=1u l=1.086u b=0                                           ; series, 350 ohm
-xr_sn r_n a_n vss rppd w=1u l=1.086u b=0
-xr_sh a_p a_n vss rppd w=1u l=4.797u b=0                                           ; shunt, 1.3 kohm
-xr_bp a_p b_p vss rppd w=2u l=0.86u b=0                                            ; 150 ohm to the quad bases
-xr_bn a_n b_n vss rppd w=2u l=0.86u b=0
+* REGRESSOR NETWORK
+* The quad sees its own regressor less 0.7 of the other tap's, r - 0.7 rx. The two taps' regressors
+* lie T/2 apart on a band-limited signal and correlate by about 0.8, so plain regressors leave the
+* echo mode about 20 times slower than the gain mode. The cross term slows the gain mode and
+* speeds the echo mode, and the loop settles where it did, because the pair of products is zero
+* where the plain pair is. Passive, so the regressor path has no pole slower than the error path's.
+* Each delay output sees 750 ohm a side, half in this network and half in the other tap's.
+xr_sp r_p a_p vss rppd w=1u l=2.141u b=0                                           ; own regressor, 620 ohm
+xr_sn r_n a_n vss rppd w=1u l=2.141u b=0
+xr_xp rx_n a_p vss rppd w=1u l=3.176u b=0                                          ; other regressor, 885 ohm, ratio 0.7
+xr_xn rx_p a_n vss rppd w=1u l=3.176u b=0
 
 * QUAD
 * 16 unit devices a group, because every npn13G2 instance draws its own 10 percent area error.
@@ -19,70 +18,70 @@ xr_bn a_n b_n vss rppd w=2u l=0.86u b=0
 * at 175 uA, and 100 ohm of degeneration lets the regressor at A nearly switch the quad, which
 * keeps that offset small against full scale. Less degeneration raises the loop gain but worsens
 * the drift, more makes the loop too slow.
-xq_100 g_n b_p m_1 vss npn13G2 Nx=1
-xq_101 g_n b_p m_1 vss npn13G2 Nx=1
-xq_102 g_n b_p m_1 vss npn13G2 Nx=1
-xq_103 g_n b_p m_1 vss npn13G2 Nx=1
-xq_104 g_n b_p m_1 vss npn13G2 Nx=1
-xq_105 g_n b_p m_1 vss npn13G2 Nx=1
-xq_106 g_n b_p m_1 vss npn13G2 Nx=1
-xq_107 g_n b_p m_1 vss npn13G2 Nx=1
-xq_108 g_n b_p m_1 vss npn13G2 Nx=1
-xq_109 g_n b_p m_1 vss npn13G2 Nx=1
-xq_110 g_n b_p m_1 vss npn13G2 Nx=1
-xq_111 g_n b_p m_1 vss npn13G2 Nx=1
-xq_112 g_n b_p m_1 vss npn13G2 Nx=1
-xq_113 g_n b_p m_1 vss npn13G2 Nx=1
-xq_114 g_n b_p m_1 vss npn13G2 Nx=1
-xq_115 g_n b_p m_1 vss npn13G2 Nx=1
-xq_200 g_p b_n m_2 vss npn13G2 Nx=1
-xq_201 g_p b_n m_2 vss npn13G2 Nx=1
-xq_202 g_p b_n m_2 vss npn13G2 Nx=1
-xq_203 g_p b_n m_2 vss npn13G2 Nx=1
-xq_204 g_p b_n m_2 vss npn13G2 Nx=1
-xq_205 g_p b_n m_2 vss npn13G2 Nx=1
-xq_206 g_p b_n m_2 vss npn13G2 Nx=1
-xq_207 g_p b_n m_2 vss npn13G2 Nx=1
-xq_208 g_p b_n m_2 vss npn13G2 Nx=1
-xq_209 g_p b_n m_2 vss npn13G2 Nx=1
-xq_210 g_p b_n m_2 vss npn13G2 Nx=1
-xq_211 g_p b_n m_2 vss npn13G2 Nx=1
-xq_212 g_p b_n m_2 vss npn13G2 Nx=1
-xq_213 g_p b_n m_2 vss npn13G2 Nx=1
-xq_214 g_p b_n m_2 vss npn13G2 Nx=1
-xq_215 g_p b_n m_2 vss npn13G2 Nx=1
-xq_300 g_p b_p m_3 vss npn13G2 Nx=1
-xq_301 g_p b_p m_3 vss npn13G2 Nx=1
-xq_302 g_p b_p m_3 vss npn13G2 Nx=1
-xq_303 g_p b_p m_3 vss npn13G2 Nx=1
-xq_304 g_p b_p m_3 vss npn13G2 Nx=1
-xq_305 g_p b_p m_3 vss npn13G2 Nx=1
-xq_306 g_p b_p m_3 vss npn13G2 Nx=1
-xq_307 g_p b_p m_3 vss npn13G2 Nx=1
-xq_308 g_p b_p m_3 vss npn13G2 Nx=1
-xq_309 g_p b_p m_3 vss npn13G2 Nx=1
-xq_310 g_p b_p m_3 vss npn13G2 Nx=1
-xq_311 g_p b_p m_3 vss npn13G2 Nx=1
-xq_312 g_p b_p m_3 vss npn13G2 Nx=1
-xq_313 g_p b_p m_3 vss npn13G2 Nx=1
-xq_314 g_p b_p m_3 vss npn13G2 Nx=1
-xq_315 g_p b_p m_3 vss npn13G2 Nx=1
-xq_400 g_n b_n m_4 vss npn13G2 Nx=1
-xq_401 g_n b_n m_4 vss npn13G2 Nx=1
-xq_402 g_n b_n m_4 vss npn13G2 Nx=1
-xq_403 g_n b_n m_4 vss npn13G2 Nx=1
-xq_404 g_n b_n m_4 vss npn13G2 Nx=1
-xq_405 g_n b_n m_4 vss npn13G2 Nx=1
-xq_406 g_n b_n m_4 vss npn13G2 Nx=1
-xq_407 g_n b_n m_4 vss npn13G2 Nx=1
-xq_408 g_n b_n m_4 vss npn13G2 Nx=1
-xq_409 g_n b_n m_4 vss npn13G2 Nx=1
-xq_410 g_n b_n m_4 vss npn13G2 Nx=1
-xq_411 g_n b_n m_4 vss npn13G2 Nx=1
-xq_412 g_n b_n m_4 vss npn13G2 Nx=1
-xq_413 g_n b_n m_4 vss npn13G2 Nx=1
-xq_414 g_n b_n m_4 vss npn13G2 Nx=1
-xq_415 g_n b_n m_4 vss npn13G2 Nx=1
+xq_100 g_n a_p m_1 vss npn13G2 Nx=1
+xq_101 g_n a_p m_1 vss npn13G2 Nx=1
+xq_102 g_n a_p m_1 vss npn13G2 Nx=1
+xq_103 g_n a_p m_1 vss npn13G2 Nx=1
+xq_104 g_n a_p m_1 vss npn13G2 Nx=1
+xq_105 g_n a_p m_1 vss npn13G2 Nx=1
+xq_106 g_n a_p m_1 vss npn13G2 Nx=1
+xq_107 g_n a_p m_1 vss npn13G2 Nx=1
+xq_108 g_n a_p m_1 vss npn13G2 Nx=1
+xq_109 g_n a_p m_1 vss npn13G2 Nx=1
+xq_110 g_n a_p m_1 vss npn13G2 Nx=1
+xq_111 g_n a_p m_1 vss npn13G2 Nx=1
+xq_112 g_n a_p m_1 vss npn13G2 Nx=1
+xq_113 g_n a_p m_1 vss npn13G2 Nx=1
+xq_114 g_n a_p m_1 vss npn13G2 Nx=1
+xq_115 g_n a_p m_1 vss npn13G2 Nx=1
+xq_200 g_p a_n m_2 vss npn13G2 Nx=1
+xq_201 g_p a_n m_2 vss npn13G2 Nx=1
+xq_202 g_p a_n m_2 vss npn13G2 Nx=1
+xq_203 g_p a_n m_2 vss npn13G2 Nx=1
+xq_204 g_p a_n m_2 vss npn13G2 Nx=1
+xq_205 g_p a_n m_2 vss npn13G2 Nx=1
+xq_206 g_p a_n m_2 vss npn13G2 Nx=1
+xq_207 g_p a_n m_2 vss npn13G2 Nx=1
+xq_208 g_p a_n m_2 vss npn13G2 Nx=1
+xq_209 g_p a_n m_2 vss npn13G2 Nx=1
+xq_210 g_p a_n m_2 vss npn13G2 Nx=1
+xq_211 g_p a_n m_2 vss npn13G2 Nx=1
+xq_212 g_p a_n m_2 vss npn13G2 Nx=1
+xq_213 g_p a_n m_2 vss npn13G2 Nx=1
+xq_214 g_p a_n m_2 vss npn13G2 Nx=1
+xq_215 g_p a_n m_2 vss npn13G2 Nx=1
+xq_300 g_p a_p m_3 vss npn13G2 Nx=1
+xq_301 g_p a_p m_3 vss npn13G2 Nx=1
+xq_302 g_p a_p m_3 vss npn13G2 Nx=1
+xq_303 g_p a_p m_3 vss npn13G2 Nx=1
+xq_304 g_p a_p m_3 vss npn13G2 Nx=1
+xq_305 g_p a_p m_3 vss npn13G2 Nx=1
+xq_306 g_p a_p m_3 vss npn13G2 Nx=1
+xq_307 g_p a_p m_3 vss npn13G2 Nx=1
+xq_308 g_p a_p m_3 vss npn13G2 Nx=1
+xq_309 g_p a_p m_3 vss npn13G2 Nx=1
+xq_310 g_p a_p m_3 vss npn13G2 Nx=1
+xq_311 g_p a_p m_3 vss npn13G2 Nx=1
+xq_312 g_p a_p m_3 vss npn13G2 Nx=1
+xq_313 g_p a_p m_3 vss npn13G2 Nx=1
+xq_314 g_p a_p m_3 vss npn13G2 Nx=1
+xq_315 g_p a_p m_3 vss npn13G2 Nx=1
+xq_400 g_n a_n m_4 vss npn13G2 Nx=1
+xq_401 g_n a_n m_4 vss npn13G2 Nx=1
+xq_402 g_n a_n m_4 vss npn13G2 Nx=1
+xq_403 g_n a_n m_4 vss npn13G2 Nx=1
+xq_404 g_n a_n m_4 vss npn13G2 Nx=1
+xq_405 g_n a_n m_4 vss npn13G2 Nx=1
+xq_406 g_n a_n m_4 vss npn13G2 Nx=1
+xq_407 g_n a_n m_4 vss npn13G2 Nx=1
+xq_408 g_n a_n m_4 vss npn13G2 Nx=1
+xq_409 g_n a_n m_4 vss npn13G2 Nx=1
+xq_410 g_n a_n m_4 vss npn13G2 Nx=1
+xq_411 g_n a_n m_4 vss npn13G2 Nx=1
+xq_412 g_n a_n m_4 vss npn13G2 Nx=1
+xq_413 g_n a_n m_4 vss npn13G2 Nx=1
+xq_414 g_n a_n m_4 vss npn13G2 Nx=1
+xq_415 g_n a_n m_4 vss npn13G2 Nx=1
 xr_e1 m_1 q_a vss rppd w=12u l=4.6u b=0                          ; 100 ohm, wide for matching
 xr_e2 m_2 q_a vss rppd w=12u l=4.6u b=0
 xr_e3 m_3 q_b vss rppd w=12u l=4.6u b=0
@@ -105,10 +104,12 @@ xr_ln vdd g_n vss rppd w=10u l=23u b=0
 * WIRE LOADS
 xcw_rp r_p vss cparasitic c=3f
 xcw_rn r_n vss cparasitic c=3f
+xcw_xp rx_p vss cparasitic c=3f
+xcw_xn rx_n vss cparasitic c=3f
 xcw_ap a_p vss cparasitic c=3f
 xcw_an a_n vss cparasitic c=3f
-xcw_bp b_p vss cparasitic c=5f
-xcw_bn b_n vss cparasitic c=5f
+xcw_bp a_p vss cparasitic c=5f
+xcw_bn a_n vss cparasitic c=5f
 xcw_qa q_a vss cparasitic c=10f
 xcw_qb q_b vss cparasitic c=10f
 .ends aegeq_gradmul

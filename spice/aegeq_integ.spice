@@ -47,8 +47,8 @@ xp_cmb_r ncm wcm cmt_b vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=
 xn_cmd ncm ncm vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u         ; 20 uA, 1:2 to the trim sinks
 
 * INTEGRATING CAPACITORS
-xc_int_p w_p vss cap_cmim w=26u l=26u                                          ; C_int, 1.0 pF with 1.2 pF of switches and weight-pair gates; less lets the loop ring at ff_cold
-xc_int_n w_n vss cap_cmim w=26u l=26u
+xc_int_p w_p vss cap_cmim w=13u l=13u                                          ; C_int, 0.25 pF with 1.2 pF of switches and weight-pair gates; more slows the echo mode, less rings at ss_hot
+xc_int_n w_n vss cap_cmim w=13u l=13u
 
 * PRESET SWITCHES
 * Dummies on the weight side take back the channel charge at release. They are 0.7 of the switch,

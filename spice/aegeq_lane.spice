@@ -12,14 +12,13 @@ xdlb x1_p x1_n x2_p x2_n x2f_p x2f_n ntune nb vdd vss aegeq_delay
 xdlc x2_p x2_n x3_p x3_n x3f_p x3f_n ntune nb vdd vss aegeq_delay
 
 * DUMMY LOADS
-* x1: a gradient multiplier's regressor attenuator and its quad's base load
-xr_g1sp x1_p dg1_p vss rppd w=1u l=1.086u b=0
-xr_g1sn x1_n dg1_n vss rppd w=1u l=1.086u b=0
-xr_g1sh dg1_p dg1_n vss rppd w=1u l=4.797u b=0
-xr_g1bp dg1_p qg1_p vss rppd w=2u l=0.86u b=0
-xr_g1bn dg1_n qg1_n vss rppd w=2u l=0.86u b=0
-xc_g1p qg1_p vss cap_cmim w=7.6u l=7.6u                                      ; 90 fF, quad base load
-xc_g1n qg1_n vss cap_cmim w=7.6u l=7.6u
+* x1: a gradient multiplier's regressor network, both branches, and its quad's base load
+xr_g1sp x1_p dg1_p vss rppd w=1u l=2.141u b=0
+xr_g1sn x1_n dg1_n vss rppd w=1u l=2.141u b=0
+xr_g1xp x1_n dg1_p vss rppd w=1u l=3.176u b=0
+xr_g1xn x1_p dg1_n vss rppd w=1u l=3.176u b=0
+xc_g1p dg1_p vss cap_cmim w=7.6u l=7.6u                                      ; 90 fF, quad base load
+xc_g1n dg1_n vss cap_cmim w=7.6u l=7.6u
 
 * x2: a tap multiplier's attenuator and its quad's base load
 xr_t2sp x2_p dt2_p vss rppd w=1u l=2.859u b=0
@@ -44,10 +43,10 @@ xadd o_p o_n out_p out_n nb vdd vss aegeq_adder
 
 * ERROR AND GRADIENTS
 * e's linear part reaches the gradient multipliers about 150 ps after x0, so tap 0 takes x2 and
-* tap 1 takes x3, which land a little late of e after the multipliers' own attenuators.
+* tap 1 takes x3, which land a little late of e behind the multipliers' regressor networks.
 xerr out_p out_n e_p e_n nb pb vdd vss aegeq_errcore
-xgrad0 e_p e_n x2_p x2_n g0_p g0_n nb pb vdd vss aegeq_gradmul
-xgrad1 e_p e_n x3_p x3_n g1_p g1_n nb pb vdd vss aegeq_gradmul
+xgrad0 e_p e_n x2_p x2_n x3_p x3_n g0_p g0_n nb pb vdd vss aegeq_gradmul
+xgrad1 e_p e_n x3_p x3_n x2_p x2_n g1_p g1_n nb pb vdd vss aegeq_gradmul
 
 * WEIGHT INTEGRATORS
 xint0 g0_p g0_n w0_p w0_n wpre0_p wpre0_n en1 en2 wcm nb pb vdd vdig vss aegeq_integ

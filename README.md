@@ -44,8 +44,8 @@ The data levels are referenced to vdd: collectors and npn bases sit at H = vdd -
 emitter-follower outputs at M = H - VBE drive only MOS gates. Each tap multiplier is a Gilbert cell
 with the data on a two-emitter npn quad behind a divide-by-5 attenuator, and the weight on a
 folded hv PMOS pair, so that no path stacks more than two VBE. Each gradient multiplier takes its
-regressor from the delay line through a passive two-section attenuator, which lands it about
-15 ps late of e at tt, and puts e on its own folded PMOS pair. A bandgap-derived V/R reference
+own regressor less 0.7 of the other tap's from the delay line through a passive resistor network,
+which speeds the loop's slow echo mode, and puts e on its own folded PMOS pair. A bandgap-derived V/R reference
 in the bias block makes A a resistor ratio. The blocks, their ports, the levels and the loop's
 timing are in [doc/blocks.rst](doc/blocks.rst).
 
