@@ -266,7 +266,7 @@ def transient(env, name, itune, wpre, data, stop, extra_save=()):
     nodes = sorted({node for _, *terminals in npns for node in terminals if node != "0"})
     save = ["out_p", "out_n", "en1", "xl.w0_p", "xl.w0_n", "xl.w1_p", "xl.w1_n", "xl.x0_p", "xl.x0_n",
             "xl.x1_p", "xl.x1_n", "xl.e_p", "xl.e_n", *REGRESSORS, *extra_save, *nodes]
-    control = [f"save {' '.join(dict.fromkeys(save))} vsup#branch vdigsup#branch",
+    control = ["option rshunt=1e12", f"save {' '.join(dict.fromkeys(save))} vsup#branch vdigsup#branch",
                f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_wave v(out_p)-v(out_n) v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) "
@@ -321,7 +321,7 @@ def presets(wcm, weights):
 def noise(env, itune, wcm, weights):
     lines = lane_lines(env, itune, presets(wcm, weights), en_dc=(1, 1)) + [
         "vsp sp 0 dc {hlevel} ac 1", "vsn sn 0 {hlevel}", "rsp sp in_p 50", "rsn sn in_n 50"]
-    control = ["noise v(out_p,out_n) vsp dec 10 1e7 2e10", "setplot noise2", "echo onoise_v = $&onoise_total"]
+    control = ["option rshunt=1e12", "noise v(out_p,out_n) vsp dec 10 1e7 2e10", "setplot noise2", "echo onoise_v = $&onoise_total"]
     text = run_deck(env, "noise", lines, control)
     return echoed(text, "onoise_v") / 2  # single-ended equivalent, as y is
 
@@ -369,7 +369,7 @@ def movement(run, start, key, table, scale):
 def release_step(env, itune, wcm, weights):
     """Weight step at the release of en1 with the input held at its DC level, so nothing adapts."""
     lines = lane_lines(env, itune, presets(wcm, weights)) + dc_source_lines(env)
-    control = [f"save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} 9e-9 0 {STEP:.3e}",
+    control = ["option rshunt=1e12", f"save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} 9e-9 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                "wrdata release_wave v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) v(en1)"]
     run_deck(env, "release", lines, control)

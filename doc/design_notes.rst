@@ -65,6 +65,20 @@ Delay cell
   stage's emitters. Stronger networks fixed the ss corners but overshot at ff_cold, because the
   rhigh resistor moves 25% at its corners.
 
+- The first drawn delay cell (Magic script, DRC and LVS clean with the delay cell between two
+  mirrored tap multipliers) was about 13 ps slower than its schematic at the same itune, so no
+  itune reached 50 ps at tt or ss_hot. Each collector net carried about 10 fF of wiring against
+  the 3 fF estimate, and the coupling between each stage's two collectors added about 4 ps.
+  Removing every extracted wiring capacitor as a test still left the tune span short at ff_hot.
+  A cell with one npn unit a side in stages 2 to 4 and 0.85 um varactors trims to 50 ps on its
+  extracted netlist at every corner (itune 181 to 332 uA, with the earlier regressor load), but
+  its schematic, without wiring, no longer trims at the ff corners (43.2 ps at ff_cold), its
+  extracted ripple reaches 13 to 14 ps at the ss corners, and on the extracted netlists the delay
+  bench takes 1150 to 1700 CPU-s a corner, about five times the schematic's. The lane's benches
+  therefore still simulate the schematic cell with its wire estimates, and the drawn core is not
+  part of this revision. A faster extracted netlist (the unconnected dummy npn13G2 devices need
+  gmin stepping) and a ripple retune come first.
+
 Delay ripple attempts
 ---------------------
 
