@@ -51,7 +51,7 @@ timing are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet). Each comes from one
+All figures are from the schematic (no drawn cell is simulated yet). Each comes from one
 `signoff sim signoff/aegeq.toml BENCH --corner CORNER` run of this revision, one bench at one
 corner, with one ngspice thread a run; drift from `signoff sim signoff/aegeq.toml drift` with its
 40 fixed-seed samples. Rows in **bold** miss their limit and stand in `signoff/pending`. CPU is
@@ -59,64 +59,65 @@ per corner, or per sample for drift, measured with up to ten runs sharing eight 
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
 |---|---|---|---|---|---|---|---|
-| delay_mean (ps) | 47 to 53 | 50.0 | 49.8 | 49.8 | 49.8 | 49.9 | 89 to 171 s |
-| **delay_ripple** (ps) | at most 4 | 6.9 | 3.8 | 3.2 | 8.6 | 9.6 | (same run) |
-| itune_range (uA) | 50 to 400 | 276 | 231 | 164 | 362 | 316 | (same run) |
-| ota_gain (dB) | at least 60 | 66.6 | 66.3 | 64.6 | 67.0 | 63.7 | 26 to 35 s |
-| ota_pm (deg) | at least 60 | 84.4 | 84.4 | 84.5 | 84.5 | 84.5 | (same run) |
-| cmfb_pm (deg) | at least 45 | 71.6 | 71.7 | 71.5 | 72.2 | 71.5 | (same run) |
-| tapmul_linearity (%) | at most 5 | 2.5 | 1.7 | 1.8 | 3.9 | 2.8 | 13 to 22 s |
+| delay_mean (ps) | 47 to 53 | 49.8 | 49.8 | 49.9 | 48.6 | 49.8 | 176 to 289 s |
+| **delay_ripple (ps)** | at most 4 | 5.1 | 12.1 | 12.0 | 3.3 | 2.6 | (same run) |
+| itune_range (uA) | 50 to 400 | 299 | 248 | 196 | 400 | 359 | (same run) |
+| ota_gain (dB) | at least 60 | 66.6 | 66.3 | 64.6 | 67.0 | 63.7 | 41 to 49 s |
+| ota_pm (deg) | at least 60 | 81.8 | 81.4 | 81.6 | 82.3 | 82.4 | (same run) |
+| cmfb_pm (deg) | at least 45 | 58.8 | 57.3 | 57.9 | 61.1 | 61.0 | (same run) |
+| tapmul_linearity (%) | at most 5 | 2.5 | 1.7 | 1.8 | 3.9 | 2.8 | 16 to 28 s |
 | tapmul_vcb (V) | at least -0.15 | -0.12 | -0.13 | -0.12 | -0.12 | -0.13 | (same run) |
-| errgen_zero (x A) | 0.95 to 1.05 | 0.991 | 0.998 | 1.013 | 0.983 | 0.984 | 35 to 50 s |
+| **tapmul_range (h)** | at least 1.6 | 1.78 | 1.77 | 1.35 | 2.03 | 1.63 | (same run) |
+| errgen_zero (x A) | 0.95 to 1.05 | 0.991 | 0.998 | 1.013 | 0.983 | 0.984 | 59 to 81 s |
 | errcore_skew (ps) | -5 to 5 | 0.6 | 1.6 | 0.8 | 0.0 | -0.5 | (same run) |
-| bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 6 to 8 s |
-| **drift** (share of samples) | at least 0.95 | 0.65 at 2.25 V, 0 C | | | | | 3 to 7 s a sample |
-| evm_typ, evm (%) | 20 at tt, 25 | 8.4 | 11.5 | 10.8 | 19.4 | 8.4 | 1028 to 1308 s |
-| **h1_ratio** | -0.35 to -0.08 | -0.34 | -0.41 | -0.03 | -0.40 | -0.18 | (lane) |
-| **prerun_drift** (%) | at most 1 | 2.1 | 3.3 | 1.5 | 5.6 | 4.0 | (lane) |
-| **settle** (%) | at most 2 | 14.1 | 19.2 | 20.3 | 5.8 | 16.7 | (lane) |
-| **overshoot** (%) | at most 10 | 0 | 0 | 0 | 48 | 0 | (lane) |
-| **release_step** (%) | at most 1 | 0.66 | 1.55 | 3.68 | 0.54 | 0.74 | (lane) |
-| regressor_skew0 (ps) | -30 to 50 | 15 | -3 | -12 | 15 | 25 | (lane) |
-| regressor_skew1 (ps) | -30 to 50 | 13 | -8 | 31 | 15 | 23 | (lane) |
-| vce_max (V) | at most 1.6 | 1.45 | 1.48 | 1.38 | 1.56 | 1.39 | (lane) |
-| **vcb_min** (V) | at least -0.2 | -0.34 | -0.29 | -0.28 | -0.39 | -0.37 | (lane) |
-| power (mW) | at most 100 at tt | 93.6 | | | | | (lane) |
+| bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 8 to 10 s |
+| **drift** (share of samples) | at least 0.95 | 0.75 at 2.25 V, 0 C | | | | | 10 to 19 s a sample |
+| evm_typ, evm (%) | 20 at tt, 25 | 2.1 | 2.5 | 4.4 | 2.2 | 4.3 | 1794 to 2020 s |
+| **h1_ratio** | -0.35 to -0.08 | -0.31 | -0.38 | -0.05 | -0.31 | -0.15 | (lane) |
+| **prerun_drift (%)** | at most 1 | 3.2 | 4.6 | 0.8 | 0.2 | 2.1 | (lane) |
+| **settle (%)** | at most 2 | 0.3 | 3.9 | 6.2 | 0.5 | 8.4 | (lane) |
+| **overshoot (%)** | at most 10 | 2.5 | 0.0 | 7.5 | 7.6 | 12.1 | (lane) |
+| **release_step (%)** | at most 1 | 0.19 | 0.51 | 1.92 | 0.69 | 0.38 | (lane) |
+| regressor_skew0 (ps) | -30 to 50 | 2 | -21 | -15 | 5 | 23 | (lane) |
+| regressor_skew1 (ps) | -30 to 50 | 9 | -22 | -10 | 14 | 38 | (lane) |
+| vce_max (V) | at most 1.6 | 1.45 | 1.48 | 1.38 | 1.50 | 1.39 | (lane) |
+| **vcb_min (V)** | at least -0.2 | -0.31 | -0.29 | -0.28 | -0.39 | -0.36 | (lane) |
+| power (mW) | at most 100 at tt | 93.9 |  |  |  |  | (lane) |
 | ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | under 1 s |
 
-The lane now equalizes at every corner. At tt its pre-run converges to h0 = 1.39 and
-h1 = -0.47, and the EVM over symbols 201 to 300 after the half preset is 8.4%, of which the
-.noise estimate (1.45 mV rms) adds 0.1 point. The weights move by 1.2% (h0) and 2.2% (h1) of h0
-rms over those symbols. The loop's echo mode is slow, so the pre-run's last two periods still
-differ by 2.1% and the weights are 14% of h0 away at symbol 200. At ff_cold, where the loop gain
-is highest, the weights ring (13% rms movement) and the EVM reaches 19.4%. At ss_hot tap 1 hardly
-equalizes (h1 / h0 = -0.03). The path from x0 to e's linear part is 131 to 175 ps over the
-corners, and the regressor skews come from fits of the EVM run's waveforms with 21 to 24%
-residual. The lane bench takes its figures from a five-period pre-run from h0 = 1, h1 = 0.
+The lane equalizes at every corner with EVM of 2.1 to 4.4%. At tt its pre-run converges to
+h0 = 1.40 and h1 = -0.43, and the EVM over symbols 201 to 300 after the half preset is 2.1%, of
+which the .noise estimate (1.46 mV rms) adds 0.6 point. The weights are within 0.3% of h0 of
+their converged values at symbol 200 and move by 0.3 to 0.4% rms afterwards. Each gradient
+multiplier now takes its own regressor less 0.7 of the other tap's, which speeds the loop's echo
+mode, but from the pre-run's start at h0 = 1, h1 = 0 the echo mode still travels for several
+PRBS7 periods, so the last two periods differ by 3.2% at tt. At ss_hot tap 1 hardly equalizes
+(h1 / h0 = -0.05) with the regressors 10 to 15 ps early, and at ff_hot the half preset
+overshoots by 12%. The path from x0 to e's linear part is 130 to 171 ps over the corners, and
+the regressor skews come from fits of the EVM run's waveforms with 14 to 24% residual.
 
 ![Lane eye at tt, symbols 201 to 300 (schematic)](doc/img/lane_eye_tt.png)
 ![Weight trajectories at tt (schematic)](doc/img/lane_weights_tt.png)
 
 The two plots were made by `scripts/plot_lane.py` from the tt lane run of the table, as
-`make lane` does. `.ci/run` on a clean clone of this revision gave the same figures and took
-29 minutes on 8 cores, 22 of them in signoff's spec group, whose slowest bench is the lane at
-ff_cold. The model rows (model_gap, model_converge, model_evm_ch3), the flow rows, the
-bandgap amplifier's stability row and the drawn core are not built yet and stand in
-`signoff/pending`.
+`make lane` does. The model rows (model_gap, model_converge, model_evm_ch3), the flow rows, the
+bandgap amplifier's stability row and the drawn core are not built or not landed yet and stand
+in `signoff/pending`, as do the misses found at crossed corners, which were run once outside CI
+(doc/design_notes.rst, Crossed corners).
 
 Current of each block at tt, from its own bench (the input stage's is its design value):
 
 | block | bench figure | current (mA) |
 |---|---|---|
 | aegeq_input | 25 unit sinks | 2.5 |
-| aegeq_delay, three | delay ``icell_ma`` | 3 x 3.79 |
+| aegeq_delay, three | delay ``icell_ma`` | 3 x 3.81 |
 | aegeq_tapmul, two | tapmul ``tapmul_ma`` | 2 x 3.95 |
 | aegeq_adder | tapmul ``adder_ma`` | 5.79 |
 | aegeq_errcore | errgen ``errcore_ma`` | 3.88 |
 | aegeq_gradmul, two | errgen ``gradmul_ma`` | 2 x 1.46 |
 | aegeq_integ, two | ota ``idd_ua`` | 2 x 0.60 |
 | aegeq_bias | startup ``bias_ma`` | 1.10 |
-| lane | lane ``power_mw`` / 2.5 V | 37.4 |
+| lane | lane ``power_mw`` / 2.5 V | 37.6 |
 
 ## Running it
 
