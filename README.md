@@ -100,8 +100,10 @@ the regressor skews come from fits of the EVM run's waveforms with 14 to 24% res
 ![Weight trajectories at tt (schematic)](doc/img/lane_weights_tt.png)
 
 The two plots were made by `scripts/plot_lane.py` from the tt lane run of the table, as
-`make lane` does. The model rows (model_gap, model_converge, model_evm_ch3), the flow rows, the
-bandgap amplifier's stability row and the drawn core are not built or not landed yet and stand
+`make lane` does. `.ci/run` on a clean clone of this revision gave the same figures and took
+37 minutes on 8 cores, 36 of them in signoff's spec group, whose slowest bench is the lane
+(1678 to 1943 CPU-s a corner there). The model rows (model_gap, model_converge, model_evm_ch3),
+the flow rows, the bandgap amplifier's stability row and the drawn core are not built or not landed yet and stand
 in `signoff/pending`, as do the misses found at crossed corners, which were run once outside CI
 (doc/design_notes.rst, Crossed corners).
 
