@@ -23,6 +23,7 @@ EDGE = 20e-12           # source edges
 CLOCK = 2e-9            # control clock, 500 MHz
 PRESET_CYCLES = 3       # preset length in the lane runs; the RTL default is longer
 CROSS = 0.7             # share of the other tap in each gradient multiplier's regressor
+SHUNT = "option rshunt=1e12"  # 1 Tohm on every node: npn13G2 self-heating stalls cold or hot operating points
 RELEASE_DELAY = 1e-9    # level shifter and switch delay after en1 falls at the lane's pin
 LATEST_START = 7.5e-9   # the transient covers symbol 1 starting no later than this
 SYMBOLS = 300
@@ -178,8 +179,7 @@ def trim(env):
 
 def operating_point(env, itune):
     lines = lane_lines(env, itune, [env["vdd"] - 1.4] * 4, en_dc=(1, 1)) + dc_source_lines(env)
-    # A 1 Tohm shunt on every node, because npn13G2 self-heating can stall the cold DC solve.
-    text = run_deck(env, "op", lines, ["option rshunt=1e12", "op", "let wcm = v(xl.wcm)", "echo wcm_v = $&wcm"])
+    text = run_deck(env, "op", lines, [SHUNT, "op", "let wcm = v(xl.wcm)", "echo wcm_v = $&wcm"])
     return echoed(text, "wcm_v")
 
 
@@ -196,7 +196,7 @@ def weight_map(env, itune, wcm):
     for tap in (0, 1):
         lines = lane_lines(env, itune, [wcm] * 4, en_dc=(1, 1)) + [
             "vx x 0 0", "bsp sp 0 v = hlevel + v(x)", "bsn sn 0 v = hlevel - v(x)", "rsp sp in_p 50", "rsn sn in_n 50"]
-        control = ["option rshunt=1e12", "set wr_singlescale", "set wr_vecnames"]
+        control = [SHUNT, "set wr_singlescale", "set wr_vecnames"]
         for index, level in enumerate(levels):
             control += [f"alter vs_wp{tap}p dc = {wcm + level / 2:.6f}", f"alter vs_wp{tap}n dc = {wcm - level / 2:.6f}",
                         "dc vx -0.01 0.01 0.01", "let xd = v(in_p) - v(in_n)", "let yd = v(out_p) - v(out_n)",
@@ -266,7 +266,7 @@ def transient(env, name, itune, wpre, data, stop, extra_save=()):
     nodes = sorted({node for _, *terminals in npns for node in terminals if node != "0"})
     save = ["out_p", "out_n", "en1", "xl.w0_p", "xl.w0_n", "xl.w1_p", "xl.w1_n", "xl.x0_p", "xl.x0_n",
             "xl.x1_p", "xl.x1_n", "xl.e_p", "xl.e_n", *REGRESSORS, *extra_save, *nodes]
-    control = ["option rshunt=1e12", f"save {' '.join(dict.fromkeys(save))} vsup#branch vdigsup#branch",
+    control = [SHUNT, f"save {' '.join(dict.fromkeys(save))} vsup#branch vdigsup#branch",
                f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_wave v(out_p)-v(out_n) v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) "
@@ -321,7 +321,7 @@ def presets(wcm, weights):
 def noise(env, itune, wcm, weights):
     lines = lane_lines(env, itune, presets(wcm, weights), en_dc=(1, 1)) + [
         "vsp sp 0 dc {hlevel} ac 1", "vsn sn 0 {hlevel}", "rsp sp in_p 50", "rsn sn in_n 50"]
-    control = ["option rshunt=1e12", "noise v(out_p,out_n) vsp dec 10 1e7 2e10", "setplot noise2", "echo onoise_v = $&onoise_total"]
+    control = [SHUNT, "noise v(out_p,out_n) vsp dec 10 1e7 2e10", "setplot noise2", "echo onoise_v = $&onoise_total"]
     text = run_deck(env, "noise", lines, control)
     return echoed(text, "onoise_v") / 2  # single-ended equivalent, as y is
 
@@ -369,7 +369,7 @@ def movement(run, start, key, table, scale):
 def release_step(env, itune, wcm, weights):
     """Weight step at the release of en1 with the input held at its DC level, so nothing adapts."""
     lines = lane_lines(env, itune, presets(wcm, weights)) + dc_source_lines(env)
-    control = ["option rshunt=1e12", f"save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} 9e-9 0 {STEP:.3e}",
+    control = [SHUNT, f"save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} 9e-9 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                "wrdata release_wave v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) v(en1)"]
     run_deck(env, "release", lines, control)

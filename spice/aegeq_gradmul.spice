@@ -2,8 +2,8 @@
 
 * REGRESSOR NETWORK
 * The quad sees its own regressor less 0.7 of the other tap's, r - 0.7 rx. The two taps' regressors
-* lie T/2 apart on a band-limited signal and correlate by about 0.8, so plain regressors leave the
-* echo mode about 20 times slower than the gain mode. The cross term slows the gain mode and
+* lie T/2 apart on a band-limited signal and correlate (0.64 in the lane at tt), so plain
+* regressors leave the echo mode many times slower than the gain mode. The cross term slows the gain mode and
 * speeds the echo mode, and the loop settles where it did, because the pair of products is zero
 * where the plain pair is. Passive, so the regressor path has no pole slower than the error path's.
 * Each delay output sees 750 ohm a side, half in this network and half in the other tap's.
@@ -106,10 +106,8 @@ xcw_rp r_p vss cparasitic c=3f
 xcw_rn r_n vss cparasitic c=3f
 xcw_xp rx_p vss cparasitic c=3f
 xcw_xn rx_n vss cparasitic c=3f
-xcw_ap a_p vss cparasitic c=3f
-xcw_an a_n vss cparasitic c=3f
-xcw_bp a_p vss cparasitic c=5f
-xcw_bn a_n vss cparasitic c=5f
+xcw_ap a_p vss cparasitic c=8f                                                      ; network and quad base wiring
+xcw_an a_n vss cparasitic c=8f
 xcw_qa q_a vss cparasitic c=10f
 xcw_qb q_b vss cparasitic c=10f
 .ends aegeq_gradmul
