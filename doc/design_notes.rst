@@ -42,6 +42,18 @@ Integrator
 - Doubling the preset switches for settling raised the release step from 0.2% to 1.75%.
   Dummies at 0.7 of the switch size, not half, bring it back under 1% because the preset source
   takes more than half of the channel charge.
+- The release step of 1.9% at ss_hot is the preset still settling. With three preset cycles the
+  switches are on for about 1.5 ns at ss_hot, and the lane bench's reading (0.2 ns before en1
+  falls against 0.5 ns after, before the switches have opened) sees the weight still rising
+  towards its preset. At the ff corners the same reading comes before the switches' opening and
+  misses it. Read instead with an eight-cycle preset, comparing each weight's mean over the
+  0.5 ns before en1 falls with its mean from 2 to 3 ns after en2 falls, the step is 0.77% (tt),
+  0.72% (ss_cold), 0.79% (ss_hot), 0.42% (ff_cold) and 0.37% (ff_hot), at half the converged
+  weights of the lane runs of this revision. The opening kicks a weight by up to 2.5% of full
+  scale at the ff corners for about 0.2 ns. The lane bench does not read the step that way yet.
+- A third of the switch size, with dummies at 0.7 or at 0.5 of it, gave 1.0% at tt and 3.8 to
+  3.9% at ss_hot in the lane bench's reading, because the smaller switch settled the preset more
+  slowly still, so the switches stay.
 
 Delay cell
 ----------
@@ -279,6 +291,61 @@ Adaptation loop
   near convergence e is a small remainder. The lane bench fits the error core on symbols 1 to 100,
   where the weights still carry e well away from zero (about 10% residual), and the forward sum
   and the regressors on symbols 201 to 300.
+- We measured the loop's Jacobian in the lane with scripts/loop_jacobian.py, a design aid outside
+  the benches: the weights held on their presets near the converged point and 10 mV off it on
+  each tap in turn, the input running PRBS7, and each gradient node averaged over one period
+  (three transients of 254 symbols a corner, on this circuit's lane runs). Its
+  eigenvalues, in volts of gradient per volt of weight, with 0.7 on both taps (the tt row is the
+  script's own run, the others were made the same way before it was tidied):
+
+  ========= ============ ============ ===============================================
+  corner    gain mode    echo mode    note
+  ========= ============ ============ ===============================================
+  tt        -0.83        -0.043       ratio 19, against about 4 in the behavioural model
+  ss_cold   -0.92        -0.048
+  ss_hot    -0.15        +0.002       the echo mode has no restoring force
+  ff_cold   -1.89        -0.147
+  ff_hot    -0.35        -0.011
+  ========= ============ ============ ===============================================
+
+  Two findings follow. The delay cell passes 0.57 of its input at low frequency (delay bench
+  gain_db, -5 dB), and x1 carries 0.45 of x0's rms in the lane, so x3 is about half of x2. Tap 1's
+  regressor x3 - 0.7 x2 is then mostly -x2: its own gradient rises with its own weight at every
+  corner, and the two quads' regressors correlate at -0.93. Second, the loop gain falls five to six
+  times from 0 to 85 C at both process corners. The error generator's full-scale gradient falls
+  1.8 times (errgen, 231 to 127 mV at ss), the weight-to-h slope 1.6 times (lane weight map), and
+  the integrator's gm and the CMA curvature make up the rest. The echo mode's 250 symbols at tt
+  and the dead echo mode at ss_hot both come from these two, not from a lag in the loop.
+- The settle figure at tt (0.3%) compared the EVM run with a pre-run that had not converged
+  either. Both had left h1 near -0.43 at their ends, where the loop settles at about -0.49.
+- A share for each tap, set by the cross resistor of each quad's network, was run at every
+  corner the lane bench reaches (F at three). Figures are the lane bench's, schematic:
+
+  ========= ================================= ===============================================
+  run       network (tap 0, tap 1)            result
+  ========= ================================= ===============================================
+  F         x2 - x3, x3 - 0.25 x2             Jacobian at tt -0.97 and -0.19, at ff_hot -0.45
+                                              and -0.049. tt: pre-run drift 0.22%, h1 / h0
+                                              -0.35, EVM 3.4%, settle 5.7%. ss_hot: EVM 8.3%,
+                                              settle 19%. ff_hot: pre-run drift 3.2%, settle
+                                              9.8%
+  G         x2 - 0.85 x3, x3 - 0.4 x2         Jacobian at tt -1.03 and -0.13. Pre-run drift
+                                              1.3% (tt, ss_cold), 1.4% (ss_hot), 3.0% (ff_hot),
+                                              0.003% (ff_cold). Settle 5.9% (tt), 9.5%
+                                              (ss_cold), 12.1% (ss_hot), 0.36% (ff_cold), 1.8%
+                                              (ff_hot). Overshoot 7.9% (ff_cold), 1.7% (ff_hot).
+                                              EVM 3.5, 5.9, 5.6, 2.3 and 2.5%. h1 / h0 -0.43 at
+                                              ss_cold, -0.05 at ss_hot
+  ========= ================================= ===============================================
+
+  Both made the echo mode faster and the pre-run converge at tt, and G met settle and overshoot
+  at ff_hot. From the half preset, though, the gain mode now moves h1 towards zero first, and the
+  echo mode then has most of the way to go, so settle got worse at tt and the ss corners, and
+  EVM rose at four corners. Neither meets more rows than the built network, whose EVM is lower,
+  so 0.7 on both taps stays. What is left is the spread of loop gain over temperature: a bias
+  whose current rises with temperature in the integrator and the gradient path, so that one
+  loop gain serves 0 and 85 C, comes before the shares are set again.
+
 
 Crossed corners
 ---------------
@@ -370,3 +437,75 @@ Lane and benches
   2 ns. Both are set to 1 ps.
 - Icarus never reset the sequencer when rst_n started low, because no falling edge occurred. The
   benches now pulse rst_n low after time zero, as a power-on reset does.
+
+Collector headroom
+------------------
+
+Row vcb_min asks that no npn13G2 collector falls more than 0.2 V under its base during the lane's
+EVM run. We screened each change by rerunning the lane bench's own EVM-run deck with the changed
+netlist, printing every npn's lowest collector-to-base voltage and when it occurred, and then ran
+the lane bench at tt, ss_cold, ff_cold and ss_hot.
+
+- The gradient quads are not pulled down by the error. Their lowest point comes 0.9 to 1.6 ns
+  into the run, while e is still near zero. At that moment the integrator's input short turns on
+  (pre2_b falls from vdd to 0 V in about 0.5 ns), and the channel charge of its 160 um PMOS is
+  drawn out of both gradient nodes, which drop together by 0.27 V at tt. After the release,
+  acquisition included, the quads stay within 0.065 V of their bases at tt, ss_cold and
+  ff_cold. Only capacitance on g could hold that common-mode dip off inside the gradient
+  multiplier, so the gradient multiplier is unchanged. With a 1 um by 2 um pull-down on pre2_b,
+  in a scratch copy of the integrator, the quads stayed above -0.072 V at tt, but that edge
+  takes over 5 ns, which is too slow for the lane's short preset. The short needs a turn-on edge
+  sized to the preset, or a dummy that returns its charge.
+- The input stage had its bases at the pins and its collectors at H, so with unity gain a 1.3 A
+  input swung each collector 0.29 V under its base. A divider was tried that held the bases about
+  0.12 V under the pins (2 kohm from the pin, 34 kohm to vss, 254 fF across the 2 kohm against the base
+  load). It draws 64 uA from each pin, which one tail unit pays for (2.4 mA), and 167 ohm loads
+  and 69 ohm of degeneration keep the collectors at H and the gain at 1 GHz. The gain at 1 GHz
+  moves by less than 1% at tt, ss_cold and ss_hot, the roll-off to 20 GHz is unchanged, and the
+  group delay between 1 and 2 GHz grows by 0.1 to 0.3 ps at tt and by up to 0.8 ps at ss_cold.
+- The divider's low-frequency attenuation follows the npn's base current, so below 100 MHz the
+  gain is 1% (tt), 2% (ss_cold) and 3.4% (ss_hot) under its value at 1 GHz, with a time constant
+  near 0.5 ns. The lane's DC weight map reads h0 3% higher at ff_cold for that reason, and row
+  tapmul_range, a DC figure already missed at ss_hot, falls from 1.353 to 1.310 there. A
+  stiffer divider costs current that the stage cannot give without a larger load.
+- Two blocks that we did not change now set the row. The error core's cubic quad (xq_11, xq_31)
+  reaches -0.22 to -0.27 V, because its bases sit at vdd - 0.4 V and its collectors at
+  vdd - 0.55 V. The first stage of delay A (xq1) reaches -0.24 to -0.26 V, because it was sized
+  for x0 at 1.3 A while x0 swings 1.11 (tt) to 1.19 (ff_cold) times the pins at that amplitude.
+
+The divider is not built. It leaves the row missed at every corner, and its base-current
+dependent droop below 100 MHz, with a 0.5 ns time constant, is intersymbol interference that
+the two taps cannot take out. The row stays missed until the integrator's input short, the
+error core's cubic quad and delay A's first stage are changed.
+
+========= ============================================ ========== ========== ==========
+run       lowest collector-to-base voltage (V)         tt         ss_cold    ff_cold
+========= ============================================ ========== ========== ==========
+before    lane                                         -0.313     -0.292     -0.387
+before    worst device in the lane                     xgrad0     xin        xgrad0
+before    input stage                                  -0.288     -0.292     -0.292
+1         lane, input bases 0.12 V under the pins      -0.313     -0.257     -0.387
+1         worst device in the lane                     xgrad0     xgrad0     xgrad0
+1         input stage                                  -0.144     -0.162     -0.136
+========= ============================================ ========== ========== ==========
+
+The lane's other figures moved little with attempt 1:
+
+================= ================ ================ ================
+figure            tt               ss_cold          ff_cold
+================= ================ ================ ================
+evm_pct           2.11 to 1.99     2.50 to 2.63     2.19 to 2.29
+h0                1.397 to 1.408   1.398 to 1.389   1.492 to 1.540
+h1_over_h0        -0.307 to -0.304 -0.384 to -0.379 -0.313 to -0.315
+settle_pct        0.32 to 0.39     3.89 to 3.80     0.50 to 0.55
+path_delay_ps     149.2 to 149.3   171.0 to 171.0   134.9 to 134.2
+vce_max_v         1.452 to 1.452   1.476 to 1.476   1.501 to 1.501
+power_mw          93.88 to 93.58   76.41 to 76.16   115.94 to 115.57
+================= ================ ================ ================
+
+The lane's own supply now reads 0.3 mW less at tt, because the pins supply the divider current.
+
+At ss_hot the lane bench gave vcb_min -0.241 V against -0.281 V before, now in delay A's first
+stage, with the input stage at -0.149 V. Its EVM went from 4.40 to 4.49%, h1 / h0 from -0.053
+to -0.046 (a row already missed), settle from 6.2 to 6.6%, the path delay from 171.4 to
+173.3 ps and its power from 75.63 to 75.40 mW.

@@ -146,4 +146,4 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing i
 | `measure/` | EVM, group delay, timing and transfer measurements, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
 | `doc/` | blocks and levels, the design review, and design notes |
-| `scripts/` | plots of a lane run |
+| `scripts/` | plots of a lane run, and the loop's Jacobian measured in the lane |
