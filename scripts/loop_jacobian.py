@@ -29,8 +29,8 @@ PERIOD = 127
 def held_gradient(source, name, itune, wcm, weights):
     folder = source / f"jacobian_{name}"
     folder.mkdir(exist_ok=True)
-    env = {"folder": folder, "vdd": float(os.environ["SIGNOFF_VDD"]), "vdig": float(os.environ["SIGNOFF_VDIG"]),
-           "cpu": 0.0, "SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"]}
+    env = lane.environment()
+    env["folder"] = folder
     data = lane.prbs7(2 * PERIOD + 10)
     lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 0)) + lane.source_lines(env, data)
     control = [lane.SHUNT, "save xl.g0_p xl.g0_n xl.g1_p xl.g1_n xl.w0_p xl.w0_n xl.w1_p xl.w1_n",
@@ -47,7 +47,8 @@ def main():
     source = Path(sys.argv[1]).resolve()
     step = float(sys.argv[2]) if len(sys.argv) > 2 else 0.01
     header = (source / "header.spice").read_text()
-    os.environ.update(SIGNOFF_HEADER=str(source / "header.spice"), SIGNOFF_NETLIST=str(source / "cells.spice"),
+    os.environ.update(SIGNOFF_DIR=str(source), SIGNOFF_HEADER=str(source / "header.spice"),
+                      SIGNOFF_NETLIST=str(source / "cells.spice"),
                       SIGNOFF_VDD=re.search(r"param vdd=(\S+)", header).group(1),
                       SIGNOFF_VDIG=re.search(r"param vdig=(\S+)", header).group(1))
     log = (source / "command.log").read_text()
