@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from measure.evm import best_phase, evm, prbs7, sample, with_noise  # noqa: E402
+from measure.evm import best_phase, evm, prbs7, with_noise  # noqa: E402
 from measure.skew import fit_delay, fit_error_timing, fit_sum_delay  # noqa: E402
 from measure.transfer import line_fit, read_columns  # noqa: E402
 import ngspice_run  # noqa: E402
@@ -23,6 +23,8 @@ EDGE = 20e-12           # source edges
 CLOCK = 2e-9            # control clock, 500 MHz
 PRESET_CYCLES = 3       # preset length in the lane runs; the RTL default is longer
 CROSS = 0.7             # share of the other tap in each gradient multiplier's regressor
+RELEASE_PRESET_CYCLES = 8  # long enough for the weights to settle on their presets at ss_hot
+RELEASE_SETTLED = (2e-9, 3e-9)  # after en2 falls at the pin, past both level shifters at ss_cold
 SHUNT = "option rshunt=1e12"  # 1 Tohm on every node: npn13G2 self-heating stalls cold or hot operating points
 RELEASE_DELAY = 1e-9    # level shifter and switch delay after en1 falls at the lane's pin
 LATEST_START = 7.5e-9   # the transient covers symbol 1 starting no later than this
@@ -36,7 +38,6 @@ SETTLE_SYMBOL = 200
 # The running lane's waveforms pass more than one pole, so its timing fits are allowed twice the
 # residual of a bench drive, and print it.
 FIT_RESIDUAL = 0.3
-RELEASE_WINDOW = 0.5e-9
 
 
 class BenchError(ngspice_run.RunError):
@@ -76,7 +77,7 @@ def echoed(text, name):
 
 # CIRCUIT
 
-def lane_lines(env, itune, wpre, en_dc=None):
+def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp"):
     """The lane between a 50 ohm source and its output load. wpre holds the four preset levels.
 
     With en_dc the enables are DC levels (for operating points, maps and noise); without it the
@@ -123,7 +124,7 @@ def lane_lines(env, itune, wpre, en_dc=None):
             "ain [clk rst] [dclk drst] adc_ctrl",
             f".model adc_ctrl adc_bridge in_low={0.3 * vdig:.3f} in_high={0.7 * vdig:.3f} rise_delay=1p fall_delay=1p",
             "actrl [dclk drst] [den1 den2] ctrl",
-            '.model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=1p',
+            f'.model ctrl d_cosim simulation="ivlng" sim_args=["{ctrl}"] delay=1p',
             "aout [den1 den2] [den1a den2a] dac_ctrl",
             f".model dac_ctrl dac_bridge out_low=0 out_high={vdig} t_rise=50p t_fall=50p",
             "rdrv1 den1a en1 1k",
@@ -367,9 +368,17 @@ def movement(run, start, key, table, scale):
 
 
 def release_step(env, itune, wcm, weights):
-    """Weight step at the release of en1 with the input held at its DC level, so nothing adapts."""
-    lines = lane_lines(env, itune, presets(wcm, weights)) + dc_source_lines(env)
-    control = [SHUNT, f"save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} 9e-9 0 {STEP:.3e}",
+    """Weight step at the release of en1 with the input held at its DC level, so nothing adapts.
+
+    The preset is the longer RELEASE_PRESET_CYCLES, so the weights have settled on their presets
+    before en1 falls. The step is the change of either weight from its mean over the last 0.5 ns
+    before the fall to its mean over RELEASE_SETTLED after en2's fall at the pin, one clock later,
+    once both switch transients are over. The glitch is the largest excursion in between.
+    Returns (step, glitch) in percent of full scale.
+    """
+    lines = lane_lines(env, itune, presets(wcm, weights), ctrl="ctrl_release.vvp") + dc_source_lines(env)
+    stop = RELEASE_PRESET_CYCLES * CLOCK
+    control = [SHUNT, f"save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                "wrdata release_wave v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) v(en1)"]
     run_deck(env, "release", lines, control)
@@ -378,20 +387,27 @@ def release_step(env, itune, wcm, weights):
     if len(falls) != 1:
         raise BenchError(f"en1 fell {len(falls)} times in the release run")
     moment = time_points[falls[0]]
-    steps = []
+    first, last = (moment + CLOCK + edge for edge in RELEASE_SETTLED)
+    if last > time_points[-1]:
+        raise BenchError("the release run ended before the settled window")
+    ahead = (time_points >= moment - 0.5e-9) & (time_points < moment)
+    settled = (time_points >= first) & (time_points < last)
+    between = (time_points >= moment) & (time_points < first)
+    steps, glitches = [], []
     for weight in (w0, w1):
-        before = sample(time_points, weight, [moment - 0.2e-9])[0]
-        after = sample(time_points, weight, [moment + RELEASE_WINDOW])[0]
-        steps.append(abs(after - before))
-    return 100 * max(steps) / WEIGHT_FULL_SCALE
+        before = float(np.mean(weight[ahead]))
+        steps.append(abs(float(np.mean(weight[settled])) - before))
+        glitches.append(float(np.max(np.abs(weight[between] - before))))
+    return 100 * max(steps) / WEIGHT_FULL_SCALE, 100 * max(glitches) / WEIGHT_FULL_SCALE
 
 
 def compile_ctrl(env):
-    image = env["folder"] / "ctrl.vvp"
-    result = subprocess.run(["iverilog", "-g2012", f"-Paegeq_ctrl.PRESET_CYCLES={PRESET_CYCLES}", "-o", str(image),
-                             str(ROOT / "rtl" / "aegeq_ctrl.sv")], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("iverilog failed: " + result.stderr)
+    for image, cycles in (("ctrl.vvp", PRESET_CYCLES), ("ctrl_release.vvp", RELEASE_PRESET_CYCLES)):
+        result = subprocess.run(["iverilog", "-g2012", f"-Paegeq_ctrl.PRESET_CYCLES={cycles}", "-o",
+                                 str(env["folder"] / image), str(ROOT / "rtl" / "aegeq_ctrl.sv")],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError("iverilog failed: " + result.stderr)
 
 
 def main():
@@ -451,7 +467,9 @@ def main():
     print(f"w0_move_pct = {movement(run, start, 'w0', maps[0], h0):.3f}")
     print(f"w1_move_pct = {movement(run, start, 'w1', maps[1], h0):.3f}")
     print(f"overshoot_pct = {step_overshoot(run, start, maps[0], h0 / 2, h0):.2f}")
-    print(f"release_step_pct = {release_step(env, itune, wcm, half):.3f}")
+    step, glitch = release_step(env, itune, wcm, half)
+    print(f"release_step_pct = {step:.3f}")
+    print(f"release_glitch_pct = {glitch:.3f}")
     print(f"path_delay_ps = {path * 1e12:.2f}")
     print(f"regressor0_skew_ps = {skews[0] * 1e12:.2f}")
     print(f"regressor1_skew_ps = {skews[1] * 1e12:.2f}")

@@ -42,6 +42,20 @@ Integrator
 - Doubling the preset switches for settling raised the release step from 0.2% to 1.75%.
   Dummies at 0.7 of the switch size, not half, bring it back under 1% because the preset source
   takes more than half of the channel charge.
+- The release step of 1.9% at ss_hot was the preset still settling. With three preset cycles the
+  switches are on for about 1.5 ns at ss_hot, and the old reading (0.2 ns before en1 fell against
+  0.5 ns after, before the switches had opened) saw the weight still rising towards its preset. At
+  the ff corners the same reading came before the switches' opening and missed it. The lane
+  bench's release run now holds the preset for eight cycles and compares each weight's mean over
+  the 0.5 ns before en1 falls with its mean from 2 to 3 ns after en2 falls at the pin, past both
+  switch transients. The largest excursion in between is printed as the glitch. The opening
+  kicks a weight by up to 2.5% of full scale at the ff corners for about 0.2 ns, and the weight
+  comes back within 0.3 ns. With the built switches the settled step is 0.77% (tt), 0.72%
+  (ss_cold), 0.79% (ss_hot), 0.42% (ff_cold) and 0.37% (ff_hot), read at half the converged
+  weights before the lane runs of this revision.
+- A third of the switch size, with dummies at 0.7 or at 0.5 of it, gave 1.0% at tt and 3.8 to
+  3.9% at ss_hot in the old reading, because the smaller switch settled the preset more slowly
+  still, so the switches stay.
 
 Delay cell
 ----------
@@ -279,6 +293,60 @@ Adaptation loop
   near convergence e is a small remainder. The lane bench fits the error core on symbols 1 to 100,
   where the weights still carry e well away from zero (about 10% residual), and the forward sum
   and the regressors on symbols 201 to 300.
+- We measured the loop's Jacobian in the lane with scripts/loop_jacobian.py, a design aid outside
+  the benches: the weights held on their presets near the converged point and 10 mV off it on
+  each tap in turn, the input running PRBS7, and each gradient node averaged over one period
+  (three transients of 254 symbols a corner, on the lane runs of the previous revision). Its
+  eigenvalues, in volts of gradient per volt of weight, with 0.7 on both taps (the tt row is the
+  script's own run, the others were made the same way before it was tidied):
+
+  ========= ============ ============ ===============================================
+  corner    gain mode    echo mode    note
+  ========= ============ ============ ===============================================
+  tt        -0.83        -0.043       ratio 19, against about 4 in the behavioural model
+  ss_cold   -0.92        -0.048
+  ss_hot    -0.15        +0.002       the echo mode has no restoring force
+  ff_cold   -1.89        -0.147
+  ff_hot    -0.35        -0.011
+  ========= ============ ============ ===============================================
+
+  Two findings follow. The delay cell passes 0.57 of its input at low frequency (delay bench
+  gain_db, -5 dB), and x1 carries 0.45 of x0's rms in the lane, so x3 is about half of x2. Tap 1's
+  regressor x3 - 0.7 x2 is then mostly -x2: its own gradient rises with its own weight at every
+  corner, and the two quads' regressors correlate at -0.93. Second, the loop gain falls five to six
+  times from 0 to 85 C at both process corners. The error generator's full-scale gradient falls
+  1.8 times (errgen, 231 to 127 mV at ss), the weight-to-h slope 1.6 times (lane weight map), and
+  the integrator's gm and the CMA curvature make up the rest. The echo mode's 250 symbols at tt
+  and the dead echo mode at ss_hot both come from these two, not from a lag in the loop.
+- The settle figure at tt (0.3%) compared the EVM run with a pre-run that had not converged
+  either. Both had left h1 near -0.43 at their ends, where the loop settles at about -0.49.
+- A share for each tap, set by the cross resistor of each quad's network, was run at every
+  corner the lane bench reaches (F at three). Figures are the lane bench's, schematic:
+
+  ========= ================================= ===============================================
+  run       network (tap 0, tap 1)            result
+  ========= ================================= ===============================================
+  F         x2 - x3, x3 - 0.25 x2             Jacobian at tt -0.97 and -0.19, at ff_hot -0.45
+                                              and -0.049. tt: pre-run drift 0.22%, h1 / h0
+                                              -0.35, EVM 3.4%, settle 5.7%. ss_hot: EVM 8.3%,
+                                              settle 19%. ff_hot: pre-run drift 3.2%, settle
+                                              9.8%
+  G         x2 - 0.85 x3, x3 - 0.4 x2         Jacobian at tt -1.03 and -0.13. Pre-run drift
+                                              1.3% (tt, ss_cold), 1.4% (ss_hot), 3.0% (ff_hot),
+                                              0.003% (ff_cold). Settle 5.9% (tt), 9.5%
+                                              (ss_cold), 12.1% (ss_hot), 0.36% (ff_cold), 1.8%
+                                              (ff_hot). Overshoot 7.9% (ff_cold), 1.7% (ff_hot).
+                                              EVM 3.5, 5.9, 5.6, 2.3 and 2.5%. h1 / h0 -0.43 at
+                                              ss_cold, -0.05 at ss_hot
+  ========= ================================= ===============================================
+
+  Both made the echo mode faster and the pre-run converge at tt, and G met settle and overshoot
+  at ff_hot. From the half preset, though, the gain mode now moves h1 towards zero first, and the
+  echo mode then has most of the way to go, so settle got worse at tt and the ss corners, and
+  EVM rose at four corners. Neither meets more rows than the built network, whose EVM is lower,
+  so 0.7 on both taps stays. What is left is the spread of loop gain over temperature: a bias
+  whose current rises with temperature in the integrator and the gradient path, so that one
+  loop gain serves 0 and 85 C, comes before the shares are set again.
 
 Crossed corners
 ---------------
