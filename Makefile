@@ -2,7 +2,7 @@ CONFIG := signoff/aegeq.toml
 PYTHON ?= python3
 LANE_OUT := build/lane
 
-.PHONY: all test check signoff lane ctrl tapmul clean
+.PHONY: all test check signoff lane ctrl tapmul layout clean
 
 all: test
 
@@ -28,6 +28,14 @@ lane:
 
 tapmul:
 	signoff sim $(CONFIG) tapmul --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/tapmul
+
+# DRAWN CORE
+# Magic stops without an error status when the script fails, so the last GDS it writes is checked.
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	$${PYTHON_EXE:-python3} layout/kit_cells.py build/layout/kit_cells.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null
+	test -s build/layout/aegeq_core.gds
 
 clean:
 	rm -rf build

@@ -27,57 +27,43 @@ xc_e1 e1_p e1_n cap_cmim w=3.65u l=3.65u   ; 20 fF, zero near 46 ps
 xr_x1 e1_p m1 vss rhigh w=0.5u l=50.735u b=0   ; 150 kohm, about 1.5 percent of the degeneration
 xc_x1 m1 e1_n cap_cmim w=4.69u l=4.69u   ; 33 fF, 5 ns with xr_x1
 xr_l1p vdd c1_p vss rppd w=1u l=2.324u b=0   ; 667 ohm, 0.2 V at 0.3 mA puts the collector at H
-xv_1p vc c1_p vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u   ; n-well varactor, VGW under 1.5 V
-xcw_1p c1_p vss cparasitic c=3f
+xv_1p vc c1_p vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u   ; n-well varactor, VGW under 1.5 V, 0.85 um wide so the drawn cell tunes past 53 ps at ff_cold
 xr_l1n vdd c1_n vss rppd w=1u l=2.324u b=0
-xv_1n vc c1_n vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xcw_1n c1_n vss cparasitic c=3f
+xv_1n vc c1_n vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 
 * STAGE 2
-xq2_p0 c2_n c1_p e2_p vss npn13G2 Nx=1
+xq2_p0 c2_n c1_p e2_p vss npn13G2 Nx=1   ; one unit a side in stages 2 to 4 halves the npn load on c1 to c3, so the drawn cell stays under 47 ps at ss_hot
 xq2_n0 c2_p c1_n e2_n vss npn13G2 Nx=1
-xq2_p1 c2_n c1_p e2_p vss npn13G2 Nx=1
-xq2_n1 c2_p c1_n e2_n vss npn13G2 Nx=1
 xr_e2p e2_p t2 vss rppd w=1u l=1.750u b=0   ; 520 ohm a side, gain near one
 xr_e2n e2_n t2 vss rppd w=1u l=1.750u b=0
 xn_t2 t2 nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=6
 xr_l2p vdd c2_p vss rppd w=1u l=2.324u b=0
-xv_2p vc c2_p vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xcw_2p c2_p vss cparasitic c=3f
+xv_2p vc c2_p vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 xr_l2n vdd c2_n vss rppd w=1u l=2.324u b=0
-xv_2n vc c2_n vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xcw_2n c2_n vss cparasitic c=3f
+xv_2n vc c2_n vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 
 * STAGE 3
 xq3_p0 c3_n c2_p e3_p vss npn13G2 Nx=1
 xq3_n0 c3_p c2_n e3_n vss npn13G2 Nx=1
-xq3_p1 c3_n c2_p e3_p vss npn13G2 Nx=1
-xq3_n1 c3_p c2_n e3_n vss npn13G2 Nx=1
 xr_e3p e3_p t3 vss rppd w=1u l=1.750u b=0
 xr_e3n e3_n t3 vss rppd w=1u l=1.750u b=0
 xn_t3 t3 nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=6
 xc_e3 e3_p e3_n cap_cmim w=3.65u l=3.65u   ; second zero, same size
 xr_l3p vdd c3_p vss rppd w=1u l=2.324u b=0
-xv_3p vc c3_p vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xcw_3p c3_p vss cparasitic c=3f
+xv_3p vc c3_p vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 xr_l3n vdd c3_n vss rppd w=1u l=2.324u b=0
-xv_3n vc c3_n vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xcw_3n c3_n vss cparasitic c=3f
+xv_3n vc c3_n vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 
 * STAGE 4
 xq4_p0 c4_n c3_p e4_p vss npn13G2 Nx=1
 xq4_n0 c4_p c3_n e4_n vss npn13G2 Nx=1
-xq4_p1 c4_n c3_p e4_p vss npn13G2 Nx=1
-xq4_n1 c4_p c3_n e4_n vss npn13G2 Nx=1
 xr_e4p e4_p t4 vss rppd w=1u l=1.750u b=0
 xr_e4n e4_n t4 vss rppd w=1u l=1.750u b=0
 xn_t4 t4 nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=6
 xr_l4p vdd c4_p vss rppd w=1u l=2.324u b=0
-xv_4p vc c4_p vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xcw_4p c4_p vss cparasitic c=3f
+xv_4p vc c4_p vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 xr_l4n vdd c4_n vss rppd w=1u l=2.324u b=0
-xv_4n vc c4_n vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xcw_4n c4_n vss cparasitic c=3f
+xv_4n vc c4_n vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 
 * STAGE 5, OUTPUT
 * Gain is made up here because stage 1 runs at 0.55, so that no collector falls more than
@@ -92,18 +78,14 @@ xr_e5p e5_p t5 vss rppd w=2u l=0.695u b=0   ; 125 ohm a side, gain about 1.7 int
 xr_e5n e5_n t5 vss rppd w=2u l=0.695u b=0
 xn_t5 t5 nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=8   ; 0.8 mA tail
 xr_l5p vdd x_p vss rppd w=1u l=1.672u b=0   ; 500 ohm, 0.2 V at 0.4 mA
-xv_5p vc x_p vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xcw_5p x_p vss cparasitic c=3f
+xv_5p vc x_p vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 xr_l5n vdd x_n vss rppd w=1u l=1.672u b=0
-xv_5n vc x_n vc vc sg13_lv_pmos w=0.65u l=2u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xcw_5n x_n vss cparasitic c=3f
+xv_5n vc x_n vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 
 * EMITTER FOLLOWERS
 * xf sits at M and may drive MOS gates only.
 xq_fp vdd x_p xf_p vss npn13G2 Nx=1
 xn_fp xf_p nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=1   ; 0.1 mA, monitor output only
-xcw_fp xf_p vss cparasitic c=2f
 xq_fn vdd x_n xf_n vss npn13G2 Nx=1
 xn_fn xf_n nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=1
-xcw_fn xf_n vss cparasitic c=2f
 .ends aegeq_delay

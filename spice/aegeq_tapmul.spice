@@ -24,6 +24,4 @@ xn_a e_a nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=
 xn_b e_b nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=19
 
 * WIRE LOADS
-xcw_ea e_a vss cparasitic c=5f
-xcw_eb e_b vss cparasitic c=5f
 .ends aegeq_tapmul
