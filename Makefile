@@ -1,4 +1,5 @@
 CONFIG := signoff/aegeq.toml
+PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 LANE_OUT := build/lane
 
@@ -16,8 +17,9 @@ ctrl:
 
 # WHOLE SIGN-OFF
 # Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is in signoff/pending.
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 test: check signoff
 

@@ -33,7 +33,7 @@ xcf_p x1f_p 0 cparasitic c=10f
 xcf_n x1f_n 0 cparasitic c=10f
 xc2_p x2_p 0 cparasitic c=30f
 xc2_n x2_n 0 cparasitic c=30f
-xgm0 wcm wcm x1_p x1_n g0_p g0_n nb pb vdd 0 aegeq_gradmul
+xgm0 wcm wcm x1_p x1_n x1_p x1_n g0_p g0_n nb pb vdd 0 aegeq_gradmul
 
 .control
 set num_threads=1

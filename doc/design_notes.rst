@@ -65,6 +65,26 @@ Delay cell
   stage's emitters. Stronger networks fixed the ss corners but overshot at ff_cold, because the
   rhigh resistor moves 25% at its corners.
 
+- The first drawn delay cell was about 13 ps slower than its schematic at the same itune, so
+  no itune reached 50 ps at tt or ss_hot. Each collector net carried about 10 fF of wiring against
+  the 3 fF estimate, and the coupling between each stage's two collectors added about 4 ps.
+  Removing every extracted wiring capacitor as a test still left the tune span short at ff_hot,
+  so wiring alone could not fix it. Stages 2 to 4 now have one npn unit a side at the same
+  0.3 mA, which halves the npn load on c1 to c3, and the varactors are 0.85 um wide instead of
+  0.65 um. With the earlier gradient multiplier as its load, the extracted cell trims to 50 ps
+  at every corner (itune 181 to 332 uA), with
+  33 to 44 ps at 50 uA and 57 to 74 ps at 400 uA.
+- With single units, stages 2 to 4 are drawn as dummy, p, n, dummy rows, not common centroid.
+- The rebalanced cell's emitter zeros now over-compensate at the ss corners: on the extracted
+  netlist the delay rises from about 40 ps at 0.5 GHz to 57 ps at 5 GHz at ss_hot (ripple 13 to
+  14 ps), while the ff corners improved to 2.6 and 4.2 ps. Smaller emitter capacitors and a
+  retuned thermal network are the next step. Not done yet.
+- On the extracted netlists the delay bench takes 1150 to 1700 CPU-s a corner, about five times
+  the schematic's, and the extracted operating point needs gmin stepping with "temperature
+  limiting function received NaN" warnings, probably from the unconnected dummy npn13G2 devices.
+  The delay and lane benches therefore still simulate the schematics; the drawn cells are judged
+  alone in signoff/core.toml.
+
 Delay ripple attempts
 ---------------------
 

@@ -141,6 +141,8 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing i
 | `rtl/`, `tb/` | the preset sequencer and its self-checking testbench |
 | `benches/` | ngspice decks and Python command benches that signoff runs |
 | `measure/` | EVM, group delay, timing and transfer measurements, with tests in `tests/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
+| `layout/` | `core.tcl`, the Magic script that draws the delay cell and the tap multiplier, and the kit cells it reads |
+| `signoff/` | the lane's configuration (`aegeq.toml`), the drawn core's (`core.toml`), the copy of the locked limits, and the open items |
 | `doc/` | blocks and levels, the design review, and design notes |
-| `scripts/` | plots of a lane run |
+| `scripts/` | plots of a lane run and of the core layout |
+| `tests/cases/` | the planted layout fault, a patch that signoff applies to a copy |
