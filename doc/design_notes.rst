@@ -75,12 +75,26 @@ Delay cell
   multiplier as its load, the extracted cell trims to 50 ps at every corner (itune 181 to
   332 uA). Its schematic, without wiring, no longer trims at the ff corners (43.2 ps at ff_cold).
 - With single units, stages 2 to 4 are drawn as dummy, p, n, dummy rows, not common centroid.
-- The rebalanced cell's emitter zeros over-compensate at the ss corners: on the extracted
-  netlist the delay rises from about 40 ps at 0.5 GHz to 57 ps at 5 GHz at ss_hot (ripple 13 to
-  14 ps), while the ff corners improved to 2.6 and 4.2 ps.
+- The rebalanced cell's 20 fF emitter zeros over-peaked the drawn cell once it carried the
+  regressor network's load: its delay rose from about 26 ps at 0.3 GHz to 61 ps at 4 GHz at
+  ss_hot. Zeros of about 14 fF (3 um MIM) flatten the band above 0.3 GHz at tt and lengthen every
+  setting, so the varactors are back at 0.85 um and core_delay_slow still passes at ff_cold.
 - On the extracted netlists the delay bench took 1150 to 1700 CPU-s a corner, about five times
-  the schematic's, and the operating point needed gmin stepping with "temperature limiting
-  function received NaN" warnings.
+  the schematic's. The dummy npn13G2 devices are not the cause. Magic leaves every resistor body
+  as a net of its own, held only by wiring capacitance and signoff's 1e15 ohm shunt. At ngspice's
+  default pivot threshold these nets cannot pivot, so the matrix filled to 25,500 non-zeros
+  against 4,200 without them. core.toml now sets pivtol=1e-20, and the extracted bench takes
+  516 CPU-s at tt against 117 CPU-s for the schematic with the same options. The rest is device count, because
+  every finger and every parallel resistor half is its own instance. About two thirds of the
+  extra time goes to the two extracted tap multipliers that load the cell in the bench. KLU was faster still, but lost
+  the DC sweep's operating points at ff_cold and the first AC operating point at ff_hot.
+- "The temperature limiting function received NaN" comes from any npn13G2 that carries no current,
+  and ngspice prints it once a run. A single device with its terminals at 0 V, or with the
+  collector at vdd and the base and emitter at 0 V, prints it too, so no tie of a dummy avoids
+  it. The dummies keep every terminal on vss. Alone, between ideal bias sources, the extracted
+  cell needs true gmin stepping because of them. In the benches the bias cell's start-up prints
+  the warning first, on the schematic as well, and the extracted cell then needs only the dynamic
+  gmin stepping that the schematic needs.
 
 Delay ripple attempts
 ---------------------
@@ -119,6 +133,26 @@ loop's timing. What remains is a tilt over corners. The trim moves the slow coll
 delay at low frequency but hardly at 5 GHz, while the peaking zeros are fixed. The ff corners
 then fall from 55 to 45 ps across the band and the ss corners rise from 46 to 54 ps. Faster
 stages, or zeros that follow the trim without losing tune range, are the next step.
+
+The drawn cell is judged by core_delay_ripple in core.toml, with the same bench on its extracted
+netlist and the regressor network as its load. Each attempt below was run at all five corners.
+
+========= ============================================================ ===========================
+attempt   drawn cell                                                   ripple, tt, ss_cold,
+                                                                       ss_hot, ff_cold, ff_hot
+========= ============================================================ ===========================
+D1        0.95 um varactors, 20 fF emitter zeros                       19.6, 29.3, 29.4 ps; ff
+                                                                       corners lost their
+                                                                       operating points (KLU)
+D2        0.85 um varactors, 14 fF emitter zeros                       8.6, 14.0, 13.4, 5.2,
+                                                                       3.9 ps
+========= ============================================================ ===========================
+
+The zero size for D2 was chosen from AC trims of the extracted netlist with the MIM sizes edited,
+read above 0.3 GHz where AC's self-heating error is small. A 2.5 um zero in stage 1 (about 9 fF)
+flattened ss_hot to 2.6 ps there but pushed core_delay_fast to 48.3 ps, so the trim's reach and the ss flatness pull
+the zeros in opposite directions. What remains in D2 is the ss corners' upward tilt (40 to 55 ps
+at ss_hot) and a self-heating dip of about 5 ps at 0.1 GHz at every corner.
 
 Drift attempts
 --------------

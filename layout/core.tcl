@@ -219,7 +219,9 @@ proc mim_place {cell w x y} {
     set bottom [expr {$w / 2.0 + 0.6}]
     set island [expr {$x - $bottom - 1.0}]
     area m5 [expr {$island - 0.5}] [expr {$y - 0.5}] [expr {$island + 0.5}] [expr {$y + 1.1}]
-    area m6 [expr {$island - 0.75}] [expr {$y - 0.2}] [expr {$x - $w / 2.0 + 0.5}] [expr {$y + 1.44}]
+    # A bar above the plate's own TopMetal1 leaves a sliver under TM1.a, so small plates pull it down.
+    set bar_top [expr {min($y + 1.44, $y + $w / 2.0 - 0.2)}]
+    area m6 [expr {$island - 0.75}] [expr {$bar_top - 1.64}] [expr {$x - $w / 2.0 + 0.5}] $bar_top
     cut via5 $island [expr {$y + 0.6}] 0.62 0.62
     cut via4 $island $y
     set tab [expr {$x + $bottom + 0.55}]
@@ -596,7 +598,7 @@ proc draw_delay {} {
     set tune_nmos [mos sg13_hv_nmos 10 1 1 1 0]
     set tune_res [rppd 1 15.344]
     set tune_cap [mim 10]
-    set zero_cap [mim 3.65]
+    set zero_cap [mim 3.0]
     set x1_cap [mim 4.69]
     set sinks [mos sg13_hv_nmos 10 1 2 1 0]
 
@@ -683,7 +685,7 @@ proc draw_delay {} {
 
     # STAGE 1 AND 3 ZEROS
     foreach cx [list $cx1 $cx3] {
-        lassign [mim_place $zero_cap 3.65 $cx 30.5] island tab
+        lassign [mim_place $zero_cap 3.0 $cx 30.5] island tab
         drop $island 30.5 $ep
         drop $tab 30.5 $en
     }

@@ -23,7 +23,7 @@ xq1_n1 c1_p a_n e1_n vss npn13G2 Nx=1
 xr_e1p e1_p t1 vss rppd w=1u l=4.211u b=0   ; 1.15 kohm a side, gain 0.55 keeps c1 within 0.2 V of a at 1.3 A
 xr_e1n e1_n t1 vss rppd w=1u l=4.211u b=0
 xn_t1 t1 nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=6   ; 0.6 mA tail
-xc_e1 e1_p e1_n cap_cmim w=3.65u l=3.65u   ; 20 fF, zero near 46 ps
+xc_e1 e1_p e1_n cap_cmim w=3u l=3u   ; about 14 fF, zero near 32 ps; 20 fF over-peaked the drawn cell at the ss corners
 xr_x1 e1_p m1 vss rhigh w=0.5u l=50.735u b=0   ; 150 kohm, about 1.5 percent of the degeneration
 xc_x1 m1 e1_n cap_cmim w=4.69u l=4.69u   ; 33 fF, 5 ns with xr_x1
 xr_l1p vdd c1_p vss rppd w=1u l=2.324u b=0   ; 667 ohm, 0.2 V at 0.3 mA puts the collector at H
@@ -48,7 +48,7 @@ xq3_n0 c3_p c2_n e3_n vss npn13G2 Nx=1
 xr_e3p e3_p t3 vss rppd w=1u l=1.750u b=0
 xr_e3n e3_n t3 vss rppd w=1u l=1.750u b=0
 xn_t3 t3 nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=6
-xc_e3 e3_p e3_n cap_cmim w=3.65u l=3.65u   ; second zero, same size
+xc_e3 e3_p e3_n cap_cmim w=3u l=3u   ; second zero, same size
 xr_l3p vdd c3_p vss rppd w=1u l=2.324u b=0
 xv_3p vc c3_p vc vc sg13_lv_pmos w=0.85u l=2u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 xr_l3n vdd c3_n vss rppd w=1u l=2.324u b=0

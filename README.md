@@ -121,20 +121,52 @@ Current of each block at tt, from its own bench (the input stage's is its design
 | aegeq_bias | startup ``bias_ma`` | 1.10 |
 | lane | lane ``power_mw`` / 2.5 V | 37.6 |
 
+## Drawn core
+
+The delay cell and the tap multiplier are drawn by `layout/core.tcl` in Magic, from the kit's
+device generators and its npn13G2 and rhigh cells, and placed as one delay cell between two
+mirrored tap multipliers. `signoff/core.toml` checks DRC, LVS and extraction, plants a layout
+fault (an emitter trunk on the wrong track, which LVS must refuse), and runs the delay cell's own
+rows on the extracted netlists of both cells, with the cell loaded as delay A in the lane, at the
+lane's five corners.
+
+![Drawn core: the delay cell between two mirrored tap multipliers](doc/core_layout.png)
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
+|---|---|---|---|---|---|---|---|
+| core_delay_fast (ps), itune 50 uA | at most 47 | 35.4 | 40.0 | 45.2 | 28.7 | 32.6 | 16 s |
+| core_delay_slow (ps), itune 400 uA | at least 53 | 66.8 | 71.6 | 75.2 | 59.1 | 62.3 | (same run) |
+| core_delay_mean (ps) | 47 to 53 | 49.9 | 49.7 | 49.7 | 49.7 | 49.9 | 495 to 777 s |
+| **core_delay_ripple (ps)** | at most 4 | 8.6 | 14.0 | 13.4 | 5.2 | 3.9 | (same run) |
+| itune (uA), for information | pin range 50 to 400 | 257 | 222 | 164 | 320 | 285 | (same run) |
+
+The extracted cell draws 3.77 mA at tt and trims to 50 ps at every corner. Its ripple meets the
+row only at ff_hot, because the emitter zeros stay fixed while the trim moves the collector
+poles, so the band tilts upwards at the ss corners, and the self-heating network leaves a dip of
+about 5 ps at 0.1 GHz (design notes, Delay ripple attempts). On the extracted netlists the delay
+bench costs about four times the schematic's CPU (516 against 117 CPU-s at tt), and
+`signoff/core.toml` adds about 52 CPU-minutes to a CI run. The lane's benches in
+`signoff/aegeq.toml` still simulate the schematics of both drawn cells, which no longer carry
+wire estimates.
+
 ## Running it
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
-the kit's OSDI models, Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. Python packages
-are in `requirements.txt`.
+the kit's OSDI models, Icarus Verilog 13, Magic and KLayout's Python module for the layout, and
+the IHP SG13G2 kit under `$PDK_ROOT`. Python packages are in `requirements.txt`.
 
     python3 -m pip install -r requirements.txt
     make lane      # the lane at tt: EVM, converged weights, eye and weight plots in build/lane/
-    make test      # unit tests of the measurements, then signoff run signoff/aegeq.toml, whole
+    make layout    # the drawn core's GDS in build/layout/
+    make test      # unit tests of the measurements, the layout, then both sign-off configurations
 
-`make test` is the test command that CI runs (`.ci/run`). Its last line is signoff's verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending` with its reason. While designing, one bench runs at one corner with
-`signoff sim signoff/aegeq.toml BENCH --corner tt`.
+`make test` is the test command that CI runs (`.ci/run`). After the unit tests and the layout it
+runs `signoff run signoff/aegeq.toml`, the lane's rows on the schematics, and then
+`signoff run signoff/core.toml`, the drawn core. Each prints its own verdict as its last line,
+and the revision is signed off only when both read `SIGNOFF PASS`. `SIGNOFF OPEN` means that
+every failing item is listed in `signoff/pending` with its reason. While designing, one bench
+runs at one corner with `signoff sim signoff/aegeq.toml BENCH --corner tt`, and the delay bench
+runs on the extracted delay cell with `signoff sim signoff/core.toml delay --corner tt`.
 
 ## Layout of the repository
 
