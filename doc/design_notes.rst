@@ -73,21 +73,23 @@ Delay cell
   it. Stages 2 to 4 now have one npn unit a side at the same 0.3 mA, which halves the npn load on
   c1 to c3, and the varactors are 0.85 um wide instead of 0.65 um. With the earlier gradient
   multiplier as its load, the extracted cell trims to 50 ps at every corner (itune 181 to
-  332 uA). Its schematic, without wiring, no longer trims at the ff corners (43.2 ps at ff_cold).
+  332 uA). With 20 fF zeros its schematic, without wiring, no longer trimmed at the ff corners
+  (43.2 ps at ff_cold). With the 14 fF zeros below it reaches 50 ps there at 347 to 377 uA.
 - With single units, stages 2 to 4 are drawn as dummy, p, n, dummy rows, not common centroid.
 - The rebalanced cell's 20 fF emitter zeros over-peaked the drawn cell once it carried the
   regressor network's load: its delay rose from about 26 ps at 0.3 GHz to 61 ps at 4 GHz at
   ss_hot. Zeros of about 14 fF (3 um MIM) flatten the band above 0.3 GHz at tt and lengthen every
   setting, so the varactors are back at 0.85 um and core_delay_slow still passes at ff_cold.
-- On the extracted netlists the delay bench took 1150 to 1700 CPU-s a corner, about five times
-  the schematic's. The dummy npn13G2 devices are not the cause. Magic leaves every resistor body
-  as a net of its own, held only by wiring capacitance and signoff's 1e15 ohm shunt. At ngspice's
+- On the extracted netlists the delay bench took 1150 to 1700 CPU-s a corner, about five times the
+  schematic's. The dummy npn13G2 devices are not the cause. Magic leaves every resistor body as a
+  net of its own, held only by wiring capacitance and signoff's 1e15 ohm shunt. At ngspice's
   default pivot threshold these nets cannot pivot, so the matrix filled to 25,500 non-zeros
-  against 4,200 without them. core.toml now sets pivtol=1e-20, and the extracted bench takes
-  516 CPU-s at tt against 117 CPU-s for the schematic with the same options. The rest is device count, because
-  every finger and every parallel resistor half is its own instance. About two thirds of the
-  extra time goes to the two extracted tap multipliers that load the cell in the bench. KLU was faster still, but lost
-  the DC sweep's operating points at ff_cold and the first AC operating point at ff_hot.
+  against 4,200 without them. core.toml now sets pivtol=1e-20, and the extracted bench takes 516
+  CPU-s at tt against 117 CPU-s for the schematic with the same options. The rest is device count,
+  because every finger and every parallel resistor half is its own instance. About two thirds of
+  the extra time goes to the two extracted tap multipliers that load the cell in the bench. KLU
+  was faster still, but lost the DC sweep's operating points at ff_cold and the first AC operating
+  point at ff_hot.
 - "The temperature limiting function received NaN" comes from any npn13G2 that carries no current,
   and ngspice prints it once a run. A single device with its terminals at 0 V, or with the
   collector at vdd and the base and emitter at 0 V, prints it too, so no tie of a dummy avoids
@@ -150,9 +152,28 @@ D2        0.85 um varactors, 14 fF emitter zeros                       8.6, 14.0
 
 The zero size for D2 was chosen from AC trims of the extracted netlist with the MIM sizes edited,
 read above 0.3 GHz where AC's self-heating error is small. A 2.5 um zero in stage 1 (about 9 fF)
-flattened ss_hot to 2.6 ps there but pushed core_delay_fast to 48.3 ps, so the trim's reach and the ss flatness pull
-the zeros in opposite directions. What remains in D2 is the ss corners' upward tilt (40 to 55 ps
-at ss_hot) and a self-heating dip of about 5 ps at 0.1 GHz at every corner.
+flattened ss_hot to 2.6 ps there but pushed core_delay_fast to 48.3 ps, so the trim's reach and
+the ss flatness pull the zeros in opposite directions. What remains in D2 is the ss corners'
+upward tilt (40 to 55 ps at ss_hot) and a self-heating dip of 4 to 6 ps at 0.1 GHz at every
+corner.
+
+A stronger self-heating network was then tried on D2's extracted netlist, with xr_x1 and xc_x1
+edited at the same 5 ns and each transient run at D2's trimmed itune, without a new search. The
+ss_cold and ff_hot corners were not run, and neither network is in the cell yet.
+
+========= ============================================================ ===========================
+try       self-heating network across stage 1's emitters               ripple, tt, ss_hot, ff_cold
+========= ============================================================ ===========================
+D2        150 kohm, 33 fF                                              8.6, 13.4, 5.2 ps
+D3a       100 kohm, 50 fF                                              5.4 ps at tt, 4.2 ps at
+                                                                       ff_cold, ss_hot not run
+D3b       75 kohm, 66 fF                                               2.6, 8.0, 4.6 ps
+========= ============================================================ ===========================
+
+D3b removes the 0.1 GHz dip at tt and ss_hot, but overshoots by about 2 ps at 0.15 GHz at
+ff_cold, where the delay also droops to 46 ps at 5 GHz. At ss_hot the upward tilt from 42 to
+54 ps is left. D3b, with a new trim search at all five corners, is the next step for tt, and the
+ss tilt still needs zeros that follow the trim.
 
 Drift attempts
 --------------
