@@ -189,6 +189,10 @@ ff_cold, where the delay also droops to 46 ps at 5 GHz. At ss_hot the upward til
 54 ps is left. D3b, with a new trim search at all five corners, is the next step for tt, and the
 ss tilt still needs zeros that follow the trim.
 
+The lane's benches simulate D2's schematic, which has no wire estimates. Its delay bench reads
+4.5, 4.6, 3.2, 6.5 and 5.7 ps of ripple at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 5.1,
+12.1, 12.0, 3.3 and 2.6 ps for the earlier cell with its wire estimates.
+
 Drift attempts
 --------------
 
@@ -496,3 +500,75 @@ Lane and benches
   2 ns. Both are set to 1 ps.
 - Icarus never reset the sequencer when rst_n started low, because no falling edge occurred. The
   benches now pulse rst_n low after time zero, as a power-on reset does.
+
+Collector headroom
+------------------
+
+Row vcb_min asks that no npn13G2 collector falls more than 0.2 V under its base during the lane's
+EVM run. We screened each change by rerunning the lane bench's own EVM-run deck with the changed
+netlist, printing every npn's lowest collector-to-base voltage and when it occurred, and then ran
+the lane bench at tt, ss_cold, ff_cold and ss_hot.
+
+- The gradient quads are not pulled down by the error. Their lowest point comes 0.9 to 1.6 ns
+  into the run, while e is still near zero. At that moment the integrator's input short turns on
+  (pre2_b falls from vdd to 0 V in about 0.5 ns), and the channel charge of its 160 um PMOS is
+  drawn out of both gradient nodes, which drop together by 0.27 V at tt. After the release,
+  acquisition included, the quads stay within 0.065 V of their bases at tt, ss_cold and
+  ff_cold. Only capacitance on g could hold that common-mode dip off inside the gradient
+  multiplier, so the gradient multiplier is unchanged. With a 1 um by 2 um pull-down on pre2_b,
+  in a scratch copy of the integrator, the quads stayed above -0.072 V at tt, but that edge
+  takes over 5 ns, which is too slow for the lane's short preset. The short needs a turn-on edge
+  sized to the preset, or a dummy that returns its charge.
+- The input stage had its bases at the pins and its collectors at H, so with unity gain a 1.3 A
+  input swung each collector 0.29 V under its base. A divider was tried that held the bases about
+  0.12 V under the pins (2 kohm from the pin, 34 kohm to vss, 254 fF across the 2 kohm against the base
+  load). It draws 64 uA from each pin, which one tail unit pays for (2.4 mA), and 167 ohm loads
+  and 69 ohm of degeneration keep the collectors at H and the gain at 1 GHz. The gain at 1 GHz
+  moves by less than 1% at tt, ss_cold and ss_hot, the roll-off to 20 GHz is unchanged, and the
+  group delay between 1 and 2 GHz grows by 0.1 to 0.3 ps at tt and by up to 0.8 ps at ss_cold.
+- The divider's low-frequency attenuation follows the npn's base current, so below 100 MHz the
+  gain is 1% (tt), 2% (ss_cold) and 3.4% (ss_hot) under its value at 1 GHz, with a time constant
+  near 0.5 ns. The lane's DC weight map reads h0 3% higher at ff_cold for that reason, and row
+  tapmul_range, a DC figure already missed at ss_hot, falls from 1.353 to 1.310 there. A
+  stiffer divider costs current that the stage cannot give without a larger load.
+- Two blocks that we did not change now set the row. The error core's cubic quad (xq_11, xq_31)
+  reaches -0.22 to -0.27 V, because its bases sit at vdd - 0.4 V and its collectors at
+  vdd - 0.55 V. The first stage of delay A (xq1) reaches -0.24 to -0.26 V, because it was sized
+  for x0 at 1.3 A while x0 swings 1.11 (tt) to 1.19 (ff_cold) times the pins at that amplitude.
+
+The divider is not built. It leaves the row missed at every corner, and its base-current
+dependent droop below 100 MHz, with a 0.5 ns time constant, is intersymbol interference that
+the two taps cannot take out. The row stays missed until the integrator's input short, the
+error core's cubic quad and delay A's first stage are changed.
+
+========= ============================================ ========== ========== ==========
+run       lowest collector-to-base voltage (V)         tt         ss_cold    ff_cold
+========= ============================================ ========== ========== ==========
+before    lane                                         -0.313     -0.292     -0.387
+before    worst device in the lane                     xgrad0     xin        xgrad0
+before    input stage                                  -0.288     -0.292     -0.292
+1         lane, input bases 0.12 V under the pins      -0.313     -0.257     -0.387
+1         worst device in the lane                     xgrad0     xgrad0     xgrad0
+1         input stage                                  -0.144     -0.162     -0.136
+========= ============================================ ========== ========== ==========
+
+The lane's other figures moved little with attempt 1:
+
+================= ================ ================ ================
+figure            tt               ss_cold          ff_cold
+================= ================ ================ ================
+evm_pct           2.11 to 1.99     2.50 to 2.63     2.19 to 2.29
+h0                1.397 to 1.408   1.398 to 1.389   1.492 to 1.540
+h1_over_h0        -0.307 to -0.304 -0.384 to -0.379 -0.313 to -0.315
+settle_pct        0.32 to 0.39     3.89 to 3.80     0.50 to 0.55
+path_delay_ps     149.2 to 149.3   171.0 to 171.0   134.9 to 134.2
+vce_max_v         1.452 to 1.452   1.476 to 1.476   1.501 to 1.501
+power_mw          93.88 to 93.58   76.41 to 76.16   115.94 to 115.57
+================= ================ ================ ================
+
+The lane's own supply now reads 0.3 mW less at tt, because the pins supply the divider current.
+
+At ss_hot the lane bench gave vcb_min -0.241 V against -0.281 V before, now in delay A's first
+stage, with the input stage at -0.149 V. Its EVM went from 4.40 to 4.49%, h1 / h0 from -0.053
+to -0.046 (a row already missed), settle from 6.2 to 6.6%, the path delay from 171.4 to
+173.3 ps and its power from 75.63 to 75.40 mW.

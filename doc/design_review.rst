@@ -321,8 +321,9 @@ fixes below.
      - A longer pre-run costs CI time.
      - serious
      - The pre-run starts at h0 = 1, h1 = 0. It runs five periods, not three, because the echo
-       mode is slower than planned, and the lane bench's CPU time (17 to 22 minutes a corner
-       with other runs sharing the cores) is recorded against its 25-minute budget.
+       mode is slower than planned. The lane bench's CPU time is recorded against its 25-minute
+       budget, which it exceeds (about 27 to 35 minutes a corner with other runs sharing the
+       cores, README results table).
      - Lane ``cpu_s`` in the README's results table.
    * - DR-25
      - The power budget did not close before the bandgap and the new gradient path.

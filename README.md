@@ -51,8 +51,8 @@ timing are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-All figures are from the schematic (no drawn cell is simulated yet). Each comes from one
-`signoff sim signoff/aegeq.toml BENCH --corner CORNER` run of this revision, one bench at one
+All figures here are from the schematics, and the drawn core's below are from its extracted
+netlists. Each comes from one `signoff sim signoff/aegeq.toml BENCH --corner CORNER` run of this revision, one bench at one
 corner, with one ngspice thread a run; drift from `signoff sim signoff/aegeq.toml drift` with its
 40 fixed-seed samples. Rows in **bold** miss their limit and stand in `signoff/pending`. CPU is
 per corner, or per sample for drift, measured with up to ten runs sharing eight cores.
@@ -179,5 +179,5 @@ runs on the extracted delay cell with `signoff sim signoff/core.toml delay --cor
 | `layout/` | `core.tcl`, the Magic script that draws the delay cell and the tap multiplier, and the kit cells it reads |
 | `signoff/` | the lane's configuration (`aegeq.toml`), the drawn core's (`core.toml`), the copy of the locked limits, and the open items |
 | `doc/` | blocks and levels, the design review, and design notes |
-| `scripts/` | plots of a lane run and of the core layout |
-| `tests/cases/` | the planted layout fault, a patch that signoff applies to a copy |
+| `scripts/` | plots of a lane run and of the core layout, and the loop's Jacobian measured in the lane |
+| `tests/cases/` | the planted circuit and layout faults, patches that signoff applies to a copy |
