@@ -1,8 +1,9 @@
 CONFIG := signoff/aegeq.toml
+PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 LANE_OUT := build/lane
 
-.PHONY: all test check signoff lane ctrl tapmul clean
+.PHONY: all test check signoff lane ctrl tapmul layout clean
 
 all: test
 
@@ -16,8 +17,9 @@ ctrl:
 
 # WHOLE SIGN-OFF
 # Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is in signoff/pending.
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 test: check signoff
 
@@ -28,6 +30,14 @@ lane:
 
 tapmul:
 	signoff sim $(CONFIG) tapmul --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/tapmul
+
+# DRAWN CORE
+# Magic stops without an error status when the script fails, so the last GDS it writes is checked.
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	$${PYTHON_EXE:-python3} layout/kit_cells.py build/layout/kit_cells.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null
+	test -s build/layout/aegeq_core.gds
 
 clean:
 	rm -rf build
