@@ -17,9 +17,14 @@ ctrl:
 
 # WHOLE SIGN-OFF
 # Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is in signoff/pending.
+# The drawn core's configuration runs beside the lane's, because the lane benches leave cores idle
+# for most of their run; its report is printed whole after the lane's, and either failing fails.
 signoff: layout
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	signoff run signoff/core.toml > build/core_signoff.txt 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); lane=$$?; \
+	wait $$drawn; core=$$?; \
+	cat build/core_signoff.txt; \
+	test $$lane -eq 0 && test $$core -eq 0
 
 test: check signoff
 

@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure.evm import best_phase, evm, prbs7, with_noise  # noqa: E402
-from measure.skew import fit_delay, fit_error_timing, fit_sum_delay  # noqa: E402
+from measure.skew import fit_delay, fit_error_timing  # noqa: E402
 from measure.transfer import line_fit, read_columns  # noqa: E402
 import ngspice_run  # noqa: E402
 
@@ -26,6 +28,9 @@ CROSS = 0.7             # share of the other tap in each gradient multiplier's r
 RELEASE_PRESET_CYCLES = 8  # long enough for the weights to settle on their presets at ss_hot
 RELEASE_SETTLED = (2e-9, 3e-9)  # after en2 falls at the pin, past both level shifters at ss_cold
 SHUNT = "option rshunt=1e12"  # 1 Tohm on every node: npn13G2 self-heating stalls cold or hot operating points
+# KLU for the transients: the same waveforms as the default solver to 1e-7 mV at tt, in 0.6 of the
+# CPU time. Not for .noise, which KLU breaks, nor for the DC weight map, whose first point it lost.
+KLU = "option klu"
 RELEASE_DELAY = 1e-9    # level shifter and switch delay after en1 falls at the lane's pin
 LATEST_START = 7.5e-9   # the transient covers symbol 1 starting no later than this
 SYMBOLS = 300
@@ -56,12 +61,14 @@ def environment():
     env["vdd"] = float(env["SIGNOFF_VDD"])
     env["vdig"] = float(env["SIGNOFF_VDIG"])
     env["cpu"] = 0.0
+    env["lock"] = threading.Lock()
     return env
 
 
 def run_deck(env, name, lines, control):
     text, cpu = ngspice_run.run(env["folder"], f"aegeq lane bench, {name}", lines, control)
-    env["cpu"] += cpu
+    with env["lock"]:
+        env["cpu"] += cpu
     return text
 
 
@@ -78,7 +85,8 @@ def echoed(text, name):
 # CIRCUIT
 
 def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp"):
-    """The lane between a 50 ohm source and its output load. wpre holds the four preset levels.
+    """The lane between a 50 ohm source and its output load. wpre holds the four preset levels,
+    each a number or a behavioural source's expression.
 
     With en_dc the enables are DC levels (for operating points, maps and noise); without it the
     control RTL drives them through bridges.
@@ -98,7 +106,8 @@ def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp"):
         "* PRESET LEVELS, 100 OHM SOURCES",
     ]
     for node, level in zip(("wp0p", "wp0n", "wp1p", "wp1n"), wpre):
-        lines += [f"vs_{node} s_{node} 0 {level:.6f}", f"rs_{node} s_{node} {node} 100"]
+        source = f"b{node} s_{node} 0 v = {level}" if isinstance(level, str) else f"vs_{node} s_{node} 0 {level:.6f}"
+        lines += [source, f"rs_{node} s_{node} {node} 100"]
     lines += [
         "",
         "* OUTPUT LOAD: ONE TAP MULTIPLIER DATA INPUT AND 50 FF PER SIDE",
@@ -187,28 +196,41 @@ def operating_point(env, itune):
 def weight_map(env, itune, wcm):
     """DC gain from the pins to the output against each tap's differential weight, the other at zero.
 
-    The levels are stepped outwards from zero by altering the preset sources, with no reset, so
-    each operating point starts from the last one. A fresh solve at every level stalls at ff_cold
-    on the npn13G2 self-heating of the wcm follower.
+    One DC sweep of a control voltage s walks tap 0's weight out from zero to each side and back,
+    then tap 1's, with the input at -10, 0 and +10 mV at each level, so every point starts from the
+    last one and only the first solves from scratch. A fresh solve at each level took gmin
+    stepping every time and stalled at ff_cold on the npn13G2 self-heating of the wcm follower.
+    The levels on the way back to zero are walked through, not kept.
     """
     step = 0.1125
-    levels = [0.0] + [step * k for k in range(1, 5)] + [-step * k for k in range(1, 5)]
-    maps = {}
-    for tap in (0, 1):
-        lines = lane_lines(env, itune, [wcm] * 4, en_dc=(1, 1)) + [
-            "vx x 0 0", "bsp sp 0 v = hlevel + v(x)", "bsn sn 0 v = hlevel - v(x)", "rsp sp in_p 50", "rsn sn in_n 50"]
-        control = [SHUNT, "set wr_singlescale", "set wr_vecnames"]
-        for index, level in enumerate(levels):
-            control += [f"alter vs_wp{tap}p dc = {wcm + level / 2:.6f}", f"alter vs_wp{tap}n dc = {wcm - level / 2:.6f}",
-                        "dc vx -0.01 0.01 0.01", "let xd = v(in_p) - v(in_n)", "let yd = v(out_p) - v(out_n)",
-                        f"let wd = v(xl.w{tap}_p) - v(xl.w{tap}_n)", f"wrdata map{tap}_{index} xd yd wd"]
-        run_deck(env, f"map{tap}", lines, control)
-        table = []
-        for index in range(len(levels)):
-            _, pin, out, weight = read_columns(env["folder"] / f"map{tap}_{index}", 4)
-            table.append((float(np.mean(weight)), line_fit(pin, out)[0]))
-        maps[tap] = np.array(sorted(table))
-    return maps
+    walk = [0.0] + [step * k for k in range(1, 5)] + [2 * step, 0.0] + [-step * k for k in range(1, 5)] + [-2 * step, 0.0]
+    kept = [True] * 5 + [False, False] + [True] * 4 + [False, False]
+    levels = [(level, 0.0, keep) for level, keep in zip(walk, kept)]
+    levels += [(0.0, level, keep) for level, keep in zip(walk[1:], kept[1:])]
+    inputs = (-0.01, 0.0, 0.01)
+    points = [(w0, w1, x) for w0, w1, _ in levels for x in inputs]
+
+    def pwl(column):
+        return "pwl(v(s), " + ", ".join(f"{index},{point[column]:.6f}" for index, point in enumerate(points)) + ")"
+
+    wpre = [f"{wcm:.6f} + v(wd0) / 2", f"{wcm:.6f} - v(wd0) / 2", f"{wcm:.6f} + v(wd1) / 2", f"{wcm:.6f} - v(wd1) / 2"]
+    lines = lane_lines(env, itune, wpre, en_dc=(1, 1)) + [
+        "vs s 0 0", f"bx x 0 v = {pwl(2)}", f"bwd0 wd0 0 v = {pwl(0)}", f"bwd1 wd1 0 v = {pwl(1)}",
+        "bsp sp 0 v = hlevel + v(x)", "bsn sn 0 v = hlevel - v(x)", "rsp sp in_p 50", "rsn sn in_n 50"]
+    control = [SHUNT, f"dc vs 0 {len(points) - 1} 1", "set wr_singlescale", "set wr_vecnames",
+               "wrdata map v(in_p)-v(in_n) v(out_p)-v(out_n) v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n)"]
+    run_deck(env, "map", lines, control)
+    _, pin, out, w0, w1 = read_columns(env["folder"] / "map", 5)
+    if len(pin) != len(points):
+        raise BenchError(f"the weight map holds {len(pin)} points, not {len(points)}")
+    tables = {0: [], 1: []}
+    for index, (level0, level1, keep) in enumerate(levels):
+        span = slice(3 * index, 3 * index + 3)
+        for tap, weight in ((0, w0), (1, w1)):
+            # The first point, both weights at zero, belongs to both tables; each other kept level to its own tap.
+            if index == 0 or (keep and (level0, level1)[tap] != 0.0):
+                tables[tap].append((float(np.mean(weight[span])), line_fit(pin[span], out[span])[0]))
+    return {tap: np.array(sorted(table)) for tap, table in tables.items()}
 
 
 def to_h(table, weight):
@@ -261,19 +283,24 @@ def npn_nodes(env):
 REGRESSORS = ["xl.xgrad0.a_p", "xl.xgrad0.a_n", "xl.xgrad1.a_p", "xl.xgrad1.a_n"]
 
 
-def transient(env, name, itune, wpre, data, stop, extra_save=()):
+def transient(env, name, itune, wpre, data, stop, monitor=True):
+    """A lane run with the control logic. With monitor, every npn13G2's terminals and the supply
+    currents are saved too, and their extremes and means echoed; the pre-run needs neither."""
     lines = lane_lines(env, itune, wpre) + source_lines(env, data)
-    npns = npn_nodes(env)
+    npns = npn_nodes(env) if monitor else []
     nodes = sorted({node for _, *terminals in npns for node in terminals if node != "0"})
     save = ["out_p", "out_n", "en1", "xl.w0_p", "xl.w0_n", "xl.w1_p", "xl.w1_n", "xl.x0_p", "xl.x0_n",
-            "xl.x1_p", "xl.x1_n", "xl.e_p", "xl.e_n", *REGRESSORS, *extra_save, *nodes]
-    control = [SHUNT, f"save {' '.join(dict.fromkeys(save))} vsup#branch vdigsup#branch",
+            "xl.x1_p", "xl.x1_n", "xl.e_p", "xl.e_n", *REGRESSORS, *nodes]
+    if monitor:
+        save += ["vsup#branch", "vdigsup#branch"]
+    control = [SHUNT, KLU, f"save {' '.join(dict.fromkeys(save))}",
                f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_wave v(out_p)-v(out_n) v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) "
                f"v(xl.x0_p)-v(xl.x0_n) v(xl.e_p)-v(xl.e_n) v(en1) v(xl.x1_p)-v(xl.x1_n) "
-               f"v({REGRESSORS[0]})-v({REGRESSORS[1]}) v({REGRESSORS[2]})-v({REGRESSORS[3]})",
-               "let vce_hi = -10", "let vce_lo = 10", "let vcb_lo = 10"]
+               f"v({REGRESSORS[0]})-v({REGRESSORS[1]}) v({REGRESSORS[2]})-v({REGRESSORS[3]})"]
+    if monitor:
+        control += ["let vce_hi = -10", "let vce_lo = 10", "let vcb_lo = 10"]
     for device, collector, base, emitter in npns:
         vce = f"v({collector})" + (f"-v({emitter})" if emitter != "0" else "")
         vcb = f"v({collector})" + (f"-v({base})" if base != "0" else "")
@@ -282,9 +309,10 @@ def transient(env, name, itune, wpre, data, stop, extra_save=()):
                     "if top > vce_hi", "  let vce_hi = top", "end",
                     "if bottom < vce_lo", "  let vce_lo = bottom", "end",
                     "if reverse < vcb_lo", "  let vcb_lo = reverse", f"  set vcb_device = {device}", "end"]
-    control += ["echo vce_hi_v = $&vce_hi", "echo vce_lo_v = $&vce_lo", "echo vcb_lo_v = $&vcb_lo", "echo lowest vcb in $vcb_device",
-                "let pvdd = mean(-vsup#branch)", "let pvdig = mean(-vdigsup#branch)",
-                "echo ivdd_a = $&pvdd", "echo ivdig_a = $&pvdig"]
+    if monitor:
+        control += ["echo vce_hi_v = $&vce_hi", "echo vce_lo_v = $&vce_lo", "echo vcb_lo_v = $&vcb_lo",
+                    "echo lowest vcb in $vcb_device", "let pvdd = mean(-vsup#branch)", "let pvdig = mean(-vdigsup#branch)",
+                    "echo ivdd_a = $&pvdd", "echo ivdig_a = $&pvdig"]
     text = run_deck(env, name, lines, control)
     time_points, out, w0, w1, x0, err, en1, x1, r0, r1 = read_columns(env["folder"] / f"{name}_wave", 10)
     return text, {"t": time_points, "y": out / 2, "w0": w0, "w1": w1, "x0": x0 / 2, "x1": x1 / 2, "e": err,
@@ -327,13 +355,18 @@ def noise(env, itune, wcm, weights):
     return echoed(text, "onoise_v") / 2  # single-ended equivalent, as y is
 
 
-def timing(run, start):
+def timing(run, start, maps):
     """Group delays of e's linear part and of both regressors, fitted on the EVM run's waveforms.
 
     e's linear part reaches e at the tap multipliers' and adder's delay plus the error core's.
     The error core is fitted over symbols 1 to 100, while the weights still carry e well away from
     zero; near convergence e is a small remainder that one cubic and one pole describe poorly.
     The sum and the regressors are fitted over symbols 201 to 300, where the weights hold still.
+    Both taps reach the sum through one cell, a tap multiplier into the adder, so the sum is
+    fitted as one source, x0 + rho x1. rho is the taps' gain ratio on their own data: h1 / h0
+    from the weight map at the run's weights, over the delay cell's gain fitted from x0 to x1.
+    A free fit of both taps traded tap 1's delay against its gain where h1 is near zero (ss_hot),
+    because x1 is a filtered copy of x0.
     Each regressor is timed from the delay line output of its own tap (x0 for tap 0, x1 for
     tap 1), so a positive skew means that it reaches its quad late. A quad's regressor is its own
     tap less CROSS times the other's, two cells down the line, so it is fitted against the same
@@ -341,16 +374,19 @@ def timing(run, start):
     """
     def part(first, last):
         window = (run["t"] >= start + (first - 1) * T) & (run["t"] < start + last * T)
-        return {key: run[key][window] for key in ("t", "x0", "x1", "y", "e", "r0", "r1")}
+        return {key: run[key][window] for key in ("t", "x0", "x1", "y", "e", "r0", "r1", "w0", "w1")}
 
     early, late = part(1, 100), part(SYMBOLS - 99, SYMBOLS)
     error = fit_error_timing(early["t"], early["y"], early["e"], max_residual=FIT_RESIDUAL)
-    forward = fit_sum_delay(late["t"], [late["x0"], late["x1"]], late["y"], max_residual=FIT_RESIDUAL)
-    paths = [delay + error.t1 + error.tau for delay in forward.group_delay]
+    cell = fit_delay(late["t"], late["x0"], late["x1"], max_residual=FIT_RESIDUAL)
+    h0, h1 = (float(np.mean(to_h(maps[tap], late[key]))) for tap, key in ((0, "w0"), (1, "w1")))
+    rho = h1 / h0 / cell.g
+    forward = fit_delay(late["t"], late["x0"] + rho * late["x1"], late["y"], max_residual=FIT_RESIDUAL)
+    path = forward.group_delay + error.t1 + error.tau
     regressors = [fit_delay(late["t"], late[own] - CROSS * late[other], late[target], max_residual=FIT_RESIDUAL)
                   for own, other, target in (("x0", "x1", "r0"), ("x1", "x0", "r1"))]
-    skews = [fit.group_delay - path for fit, path in zip(regressors, paths)]
-    return paths[0], skews, max(fit.residual for fit in [forward, error, *regressors])
+    skews = [fit.group_delay - path for fit in regressors]
+    return path, skews, max(fit.residual for fit in [cell, forward, error, *regressors])
 
 
 def step_overshoot(run, start, table, preset, final):
@@ -378,7 +414,7 @@ def release_step(env, itune, wcm, weights):
     """
     lines = lane_lines(env, itune, presets(wcm, weights), ctrl="ctrl_release.vvp") + dc_source_lines(env)
     stop = RELEASE_PRESET_CYCLES * CLOCK
-    control = [SHUNT, f"save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+    control = [SHUNT, KLU, "save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                "wrdata release_wave v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) v(en1)"]
     run_deck(env, "release", lines, control)
@@ -425,7 +461,7 @@ def main():
     # The weights jitter with the PRBS7 period, so they are averaged over whole periods.
     start_weights = [to_weight(maps[0], 1.0), to_weight(maps[1], 0.0)]
     _, pre = transient(env, "prerun", itune, presets(wcm, start_weights), data,
-                       LATEST_START + (prerun_symbols + MARGIN) * T)
+                       LATEST_START + (prerun_symbols + MARGIN) * T, monitor=False)
     start = symbol_start(pre, env["vdig"])
     sent = data[int(round(start / T)):]
     periods = []
@@ -437,18 +473,25 @@ def main():
     phase, lag, pre_evm = best_phase(pre["t"], pre["y"], sent, start, T, A, prerun_symbols - PERIOD + 1,
                                      prerun_symbols)
 
-    # EVM RUN FROM HALF THE CONVERGED WEIGHTS
+    # EVM RUN FROM HALF THE CONVERGED WEIGHTS, WITH THE RELEASE RUN AND THE NOISE BESIDE IT
+    # The three need only the pre-run's result, so they run side by side, one ngspice each.
     half = [weight / 2 for weight in converged]
-    text, run = transient(env, "evmrun", itune, presets(wcm, half), data, LATEST_START + (SYMBOLS + MARGIN) * T)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        running = pool.submit(transient, env, "evmrun", itune, presets(wcm, half), data,
+                              LATEST_START + (SYMBOLS + MARGIN) * T)
+        releasing = pool.submit(release_step, env, itune, wcm, half)
+        noisy = pool.submit(noise, env, itune, wcm, converged)
+        text, run = running.result()
+        step, glitch = releasing.result()
+        noise_rms = noisy.result()
     if abs(symbol_start(run, env["vdig"]) - start) > T / 2:
         raise BenchError("the two runs released at different symbols")
     raw_evm = evm(run["t"], run["y"], sent, start, T, phase, A, SYMBOLS - 99, SYMBOLS, lag)
-    noise_rms = noise(env, itune, wcm, converged)
     settle = []
     for key, table, final in (("w0", maps[0], h0), ("w1", maps[1], h1)):
         at = window_mean(run, key, start, SETTLE_SYMBOL - 5, SETTLE_SYMBOL + 5)
         settle.append(abs(float(to_h(table, at)) - final))
-    path, skews, residual = timing(run, start)
+    path, skews, residual = timing(run, start, maps)
     power = env["vdd"] * echoed(text, "ivdd_a") + env["vdig"] * echoed(text, "ivdig_a")
 
     print(f"itune_ua = {itune * 1e6:.2f}")
@@ -467,7 +510,6 @@ def main():
     print(f"w0_move_pct = {movement(run, start, 'w0', maps[0], h0):.3f}")
     print(f"w1_move_pct = {movement(run, start, 'w1', maps[1], h0):.3f}")
     print(f"overshoot_pct = {step_overshoot(run, start, maps[0], h0 / 2, h0):.2f}")
-    step, glitch = release_step(env, itune, wcm, half)
     print(f"release_step_pct = {step:.3f}")
     print(f"release_glitch_pct = {glitch:.3f}")
     print(f"path_delay_ps = {path * 1e12:.2f}")

@@ -409,6 +409,28 @@ Adaptation loop
   so 0.7 on both taps stays. What is left is the spread of loop gain over temperature: a bias
   whose current rises with temperature in the integrator and the gradient path, so that one
   loop gain serves 0 and 85 C, comes before the shares are set again.
+- The lane runs of this revision show where the slow echo mode bites (weights as h through the
+  weight map, means over the pre-run's last period and over symbols 101 to 200 and 201 to 300
+  of the EVM run):
+
+  ========= ================== ================== ================== =====================
+  corner    pre-run, last      EVM run, 101-200   EVM run, 201-300   reading
+  ========= ================== ================== ================== =====================
+  tt        1.336, -0.320      1.367, -0.371      1.377, -0.392      both still moving
+  ss_cold   1.313, -0.370      1.315, -0.376      1.336, -0.417      both still moving
+  ss_hot    1.108, -0.054      0.945, -0.117      1.107, -0.160      both far from rest
+  ff_cold   1.465, -0.420      1.474, -0.426      1.471, -0.426      converged
+  ff_hot    1.259, -0.152      1.283, -0.260      1.344, -0.285      both still moving
+  ========= ================== ================== ================== =====================
+
+  From the half preset h0 rises through small values, where e is nearly linear in y and drives
+  both modes hard, so h1 passes the pre-run's end point within about 150 symbols. From h0 = 1,
+  h1 = 0 the gain mode is already at rest and h1 crawls on the echo mode alone. Rows settle and
+  overshoot compare the EVM run with the pre-run's last period, so at tt, ss_cold and ff_hot they
+  read the pre-run's shortfall as much as the EVM run's own settling; settle meets its row only
+  at ff_cold, where both runs have arrived, and ff_hot's overshoot of 14.7% is h0 passing the
+  pre-run's end point on its way to rest. The mend is the echo mode's speed near rest, not the
+  benches.
 
 Crossed corners
 ---------------
@@ -473,6 +495,34 @@ drift, 8 samples    at least 0.95    **0.38**   **0.63**   **0.38**   **0.63**  
 
 Each miss stands in signoff/pending under a crossed key.
 
+The short benches ran again at the five crossings on this revision's schematics, with the drawn
+core's delay cell (one unit a side in stages 2 to 4, 14 fF emitter zeros, no wire estimates)
+and the regressor network (signoff sim on the same outside configuration, one run a bench and
+crossing, 8 drift samples):
+
+=================== ================ ========== ========== ========== ========== ==========
+row                 limit            ff_low     ss_bcsrc   ss_bcsrc   ff_wcsrc   ff_wcsrc
+                                     hot        low_cold   high_hot   low_cold   high_hot
+=================== ================ ========== ========== ========== ========== ==========
+delay_mean (ps)     47 to 53         49.8       49.7       49.8       49.7       49.8
+delay_ripple (ps)   at most 4        **5.6**    **5.9**    **5.1**    **4.9**    3.2
+itune_range (uA)    50 to 400        360        355        310        298        263
+ota_gain (dB)       at least 60      64.4       66.2       64.3       67.2       64.6
+ota_pm (deg)        at least 60      81.7       81.1       82.0       81.8       82.6
+cmfb_pm (deg)       at least 45      57.1       54.9       58.7       58.4       63.5
+errgen_zero (x A)   0.95 to 1.05     0.968      0.980      1.013      0.982      1.001
+errcore_skew (ps)   -5 to 5          -0.6       2.0        1.4        -0.4       -1.0
+tapmul_linearity    at most 5%       2.9        1.1        1.3        **5.2**    3.3
+tapmul_range (h)    at least 1.6     **1.59**   1.65       **1.21**   1.95       1.73
+tapmul_vcb (V)      at least -0.15   -0.126     -0.133     -0.117     -0.115     -0.117
+bias_startup        1                1          1          1          1          1
+drift, 8 samples    at least 0.95    **0.50**   **0.75**   **0.38**   **0.75**   **0.75**
+=================== ================ ========== ========== ========== ========== ==========
+
+The drawn cell's ripple is lower at the crossings than the earlier cell's (9.5 to 12.8 ps) but
+still misses at four of them, for the same reason. tapmul_range misses at both hot crossings with
+slow or low-supply transistors.
+
 Lane and benches
 ----------------
 
@@ -500,6 +550,51 @@ Lane and benches
   2 ns. Both are set to 1 ps.
 - Icarus never reset the sequencer when rst_n started low, because no falling edge occurred. The
   benches now pulse rst_n low after time zero, as a power-on reset does.
+- The lane bench took 1678 to 2141 CPU-s a corner and, with the other benches sharing the cores,
+  ran out of its 40 minutes in CI. Three causes, each mended; the lane runs at tt and ss_hot gave
+  the figures recorded for the runs before, to the digits recorded:
+
+  - The DC weight map solved each of its 27 points a tap from scratch: every ``dc`` after an
+    ``alter`` starts with gmin stepping, 4 to 13 minutes a corner under load. One DC sweep of a
+    control voltage now walks tap 0's weight out to each side and back and then tap 1's, 75
+    points from one solve, in 14 s at tt, with the same table to five digits.
+  - ngspice's default sparse solver: KLU gave the same pre-run waveforms to 1e-7 mV in 0.6 of the
+    CPU time, so the lane's transients use it. KLU lost the weight map's first operating point
+    (a singular matrix at an OSDI resistor's internal node) where the default solver found it,
+    and it breaks .noise, so those two stay on the default solver. On the delay bench's
+    multi-tone transient KLU saved only 11%, and on the extracted delay cell it loses operating
+    points at the ff corners, so the delay bench keeps the default solver.
+  - The EVM run, the release run and the noise run need only the pre-run's result, so they run
+    side by side, one ngspice each, and the pre-run saves only the nodes that it reads.
+
+  Alone on the machine the lane now takes 1039 CPU-s at ss_hot and 1133 at tt, in 16 to 17
+  minutes; with up to eight runs sharing the cores, 1224 to 1345 CPU-s and 20 to 22 minutes at
+  ss_cold, ff_cold and ff_hot.
+- With ngspice's output and error streams in one file, a note on the error stream landed in the
+  middle of a printed number ('2.0Note:'), which stopped the delay bench at one crossed corner.
+  The run helper keeps the two streams in files of their own and joins them in the log.
+- The lane bench fitted the forward sum with a delay and a gain for each tap. x1 is a filtered
+  copy of x0, so where h1 is near zero the fit traded tap 1's delay against its gain: at ss_hot
+  it gave the two copies of one tap multiplier 28 ps apart, tap 1 a gain of 2.1 against tap 0's
+  -0.1 while h1 / h0 was -0.05, and an x0 to e path of 138 ps, which made regressor_skew1 read
+  96 ps. A fit with one delay for both taps chose x1 advanced by 16 ps. The sum is now fitted as
+  one source, x0 + rho x1, where rho is h1 / h0 from the weight map at the run's own weights over
+  the delay cell's gain fitted from x0 to x1. On the same waveforms the path at ss_hot is 170 ps
+  and the skews 10.3 and 35.8 ps; at tt the path moves from 147.8 to 150.3 ps and the skews from
+  18.0 and 31.7 to 15.6 and 32.7 ps.
+- With that fit regressor_skew1 reads 52.9 ps at ff_hot against 50 (tap 0 33.2 ps). The
+  regressor network's resistors cut to 0.8 of their value (496 and 708 ohm, the ratio kept) moved
+  both regressors about 6 ps earlier, inside the window at tt (9.4 and 28.1 ps) and ff_hot (26.8
+  and 46.1 ps), but the loop settled worse: at tt EVM 5.0% against 3.3%, settle 7.5% against
+  4.7%, overshoot 10.5% against 7.1% and h1 / h0 -0.19; at ff_hot overshoot 15.6% and settle
+  10.8%. As with the regressor buffer before, the loop wants its regressors late, so the network
+  stays and the row stands missed at ff_hot.
+- With the layout keys of the drawn delay cell and tap multiplier in the lane's configuration, so
+  that the lane simulates their extracted netlists (and a pivot threshold of 1e-20 for the
+  weight map's default solver), the lane at tt trimmed in 9 minutes against 2.5, took 23 minutes
+  for its pre-run against 9.9 on the schematic, and ran out of its 40 minutes in the EVM run.
+  Magic's resistor-body nets cost the transients as they cost the delay bench, so the lane's
+  configuration keeps the schematics of both cells, and signoff/core.toml judges them drawn.
 
 Collector headroom
 ------------------

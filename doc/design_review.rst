@@ -306,9 +306,12 @@ fixes below.
      - With a narrow window the regressor timing cannot hold over corners, because the x0 to e
        path is untuned.
      - serious
-     - The window is -30 to +50 ps around e's linear part. The x0 to e path is 131 to 175 ps in
-       the running lane over the corners, and x2 and x3 behind the attenuator land 13 to 15 ps
-       late at tt and within -12 to +31 ps at every corner.
+     - The window is -30 to +50 ps around e's linear part. The lane bench fits both taps' path
+       to the sum as one cell, because a free fit of each tap traded tap 1's delay against its
+       gain where h1 is near zero. The x0 to e path is 130 to 174 ps in the running lane over
+       the corners, and x2 and x3 behind the regressor network land 15.6 and 32.7 ps late at tt
+       and within -4 to +36 ps at four corners; tap 1 misses at ff_hot with 52.9 ps (design
+       notes, lane and benches).
      - Rows regressor_skew0 and regressor_skew1 at every corner.
    * - DR-23
      - PRBS7 makes the weights jitter with its 127-symbol period, so a window of 100 symbols
@@ -321,9 +324,9 @@ fixes below.
      - A longer pre-run costs CI time.
      - serious
      - The pre-run starts at h0 = 1, h1 = 0. It runs five periods, not three, because the echo
-       mode is slower than planned. The lane bench's CPU time is recorded against its 25-minute
-       budget, which it exceeds (28 to 33 minutes a corner with other runs sharing the
-       cores, README results table).
+       mode is slower than planned. The lane bench's weight map now solves once instead of 54
+       times, its transients use KLU, and its EVM, release and noise runs go side by side, so it
+       takes 17 to 22 CPU-minutes a corner against its 25-minute budget (README results table).
      - Lane ``cpu_s`` in the README's results table.
    * - DR-25
      - The power budget did not close before the bandgap and the new gradient path.

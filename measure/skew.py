@@ -15,7 +15,6 @@ MAX_ITERATIONS = 100
 
 ErrorTiming = namedtuple("ErrorTiming", "t1 t2 tau a b c residual")
 PathDelay = namedtuple("PathDelay", "td tau g c residual group_delay")
-SumDelay = namedtuple("SumDelay", "td tau g c residual group_delay")
 
 
 # PUBLIC FITS
@@ -56,26 +55,6 @@ def fit_delay(t, x, r, max_residual=MAX_RESIDUAL, skip=0.0):
     delays, tau, coefficients, residual = _fit(time, [source / scale], response, max_residual, skip)
     return PathDelay(td=delays[0], tau=tau, g=coefficients[0] / scale, c=coefficients[1],
                      residual=residual, group_delay=delays[0] + tau)
-
-
-def fit_sum_delay(t, sources, r, max_residual=MAX_RESIDUAL, skip=0.0):
-    """Fit r(t) ~ P[sum of g_k x_k(t - td_k)] + c, P a single pole shared by every source.
-
-    sources is a list of waveforms on the time grid t, in volts, such as the two taps' data feeding
-    the sum. Returns SumDelay with lists td, g and group_delay (td_k + tau) in the order of the
-    sources, tau, c and residual as fit_delay does. Every source must carry at least 1% of r.
-    """
-    if not sources:
-        raise ValueError("no sources")
-    time, columns = _check_record(t, *sources, r)
-    sources, response = columns[:-1], columns[-1]
-    scales = [float(np.sqrt(np.mean(source**2))) for source in sources]
-    if min(scales) == 0:
-        raise ValueError("a source is zero throughout")
-    delays, tau, coefficients, residual = _fit(time, [source / scale for source, scale in zip(sources, scales)],
-                                               response, max_residual, skip)
-    return SumDelay(td=delays, tau=tau, g=[value / scale for value, scale in zip(coefficients, scales)],
-                    c=coefficients[-1], residual=residual, group_delay=[delay + tau for delay in delays])
 
 
 # RECORD CHECKS

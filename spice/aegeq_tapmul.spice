@@ -23,5 +23,5 @@ xp_tail s_w pb vdd vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=8
 xn_a e_a nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=19   ; 1.9 mA sink
 xn_b e_b nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=19
 
-* WIRE LOADS
+* No wire loads: the cell is drawn in the core layout, whose extracted netlist holds its wiring.
 .ends aegeq_tapmul

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure.skew import fit_delay, fit_error_timing, fit_sum_delay  # noqa: E402
+from measure.skew import fit_delay, fit_error_timing  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 A = 0.1
@@ -124,31 +124,6 @@ def test_path_gain_scales_with_input():
     double = fit_delay(TIME, 2 * DATA, response)
     assert double.g == pytest.approx(single.g / 2, rel=1e-6)
     assert double.td == pytest.approx(single.td, abs=1e-15)
-
-
-@pytest.mark.parametrize("first, second", [(24e-12, 40e-12), (40e-12, 24e-12)])
-def test_sum_keeps_each_source_delay(first, second):
-    # Two taps, the second fed with data T/2 later, through one shared pole
-    later = nrz(FINE_TIME - 50e-12)
-    response = pole(1.0 * nrz(FINE_TIME - first) - 0.3 * nrz(FINE_TIME - 50e-12 - second), 30e-12)
-    sources = [DATA, np.interp(TIME, FINE_TIME, later)]
-    fit = fit_sum_delay(TIME, sources, np.interp(TIME, FINE_TIME, response))
-    assert fit.td[0] == pytest.approx(first, abs=0.3e-12)
-    assert fit.td[1] == pytest.approx(second, abs=0.3e-12)
-    assert fit.tau == pytest.approx(30e-12, abs=0.5e-12)
-    assert fit.g[0] == pytest.approx(1.0, rel=0.01)
-    assert fit.g[1] == pytest.approx(-0.3, rel=0.01)
-    assert fit.group_delay[1] == pytest.approx(second + 30e-12, abs=0.6e-12)
-
-
-def test_sum_fails_on_a_dead_source():
-    response = path_record(24e-12, 30e-12, 1.0, 0.0)
-    with pytest.raises(ValueError):
-        fit_sum_delay(TIME, [DATA, np.zeros_like(DATA)], response)
-    with pytest.raises(ValueError):
-        fit_sum_delay(TIME, [DATA, np.interp(TIME, FINE_TIME, nrz(FINE_TIME - 50e-12))], response)
-    with pytest.raises(ValueError):
-        fit_sum_delay(TIME, [], response)
 
 
 # FAILURES
