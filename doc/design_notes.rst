@@ -567,9 +567,9 @@ Lane and benches
   - The EVM run, the release run and the noise run need only the pre-run's result, so they run
     side by side, one ngspice each, and the pre-run saves only the nodes that it reads.
 
-  Alone on the machine the lane now takes 1039 CPU-s at ss_hot and 1133 at tt, in 16 to 17
-  minutes; with up to eight runs sharing the cores, 1224 to 1345 CPU-s and 20 to 22 minutes at
-  ss_cold, ff_cold and ff_hot.
+  With one other lane beside it the lane now takes 1039 CPU-s at ss_hot and 1133 at tt, in 16
+  to 17 minutes; with up to eight runs sharing the cores, 1224 to 1345 CPU-s and 20 to 22 minutes
+  at ss_cold, ff_cold and ff_hot.
 - With ngspice's output and error streams in one file, a note on the error stream landed in the
   middle of a printed number ('2.0Note:'), which stopped the delay bench at one crossed corner.
   The run helper keeps the two streams in files of their own and joins them in the log.
