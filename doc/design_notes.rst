@@ -523,6 +523,35 @@ The drawn cell's ripple is lower at the crossings than the earlier cell's (9.5 t
 still misses at four of them, for the same reason. tapmul_range misses at both hot crossings with
 slow or low-supply transistors.
 
+The lane ran at all five crossings on this revision, with the faster lane bench (one run a
+crossing, five side by side):
+
+=================== ================ ========== ========== ========== ========== ==========
+figure              limit            ff_low     ss_bcsrc   ss_bcsrc   ff_wcsrc   ff_wcsrc
+                                     hot        low_cold   high_hot   low_cold   high_hot
+=================== ================ ========== ========== ========== ========== ==========
+evm_pct             25               4.8        4.8        7.8        3.1        4.1
+h1_over_h0          -0.35 to -0.08   -0.116     -0.245     **-0.073** -0.289     -0.104
+prerun_drift_pct    at most 1        **1.40**   **3.99**   0.81       0.48       **1.55**
+settle_pct          at most 2        **10.0**   **5.95**   **9.28**   1.11       **8.86**
+overshoot_pct       at most 10       **14.5**   **10.8**   0.22       9.82       **12.7**
+release_step_pct    at most 1        0.77       0.83       0.33       0.59       0.40
+path_delay_ps                        130.8      141.1      139.5      165.4      159.9
+regressor0_skew_ps  -30 to 50        32.7       29.9       39.2       -13.6      3.0
+regressor1_skew_ps  -30 to 50        **52.4**   **53.2**   **66.2**   -8.8       19.5
+vce_max_v           at most 1.6      1.36       1.48       1.41       1.47       1.38
+vcb_min_v           at least -0.2    **-0.27**  **-0.28**  **-0.30**  **-0.31**  **-0.39**
+power_mw                             91.6       92.4       114.7      76.7       94.7
+cpu_s                                1400       1354       1389       1464       1375
+=================== ================ ========== ========== ========== ========== ==========
+
+The lane equalizes at every crossing. Its misses are the locked corners' misses: the slow echo
+mode (settle, pre-run drift and overshoot against the pre-run's last period), h1 left near zero
+at slow and hot, and the collector headroom. Tap 1's regressor lands 52 to 66 ps late at the
+three crossings with fast (bcs) passives, against 50 ps: the untuned x0 to e path spreads from
+131 to 165 ps over the crossings while the trimmed line holds. A replica of the untuned stages
+in the regressor path would move both together. Not done yet.
+
 Lane and benches
 ----------------
 

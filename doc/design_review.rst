@@ -256,8 +256,9 @@ fixes below.
        the other tap's, which moves loop gain from the gain mode into the echo mode without
        moving the fixed point, and C_int falls from 1.0 to 0.25 pF. A Jacobian measured in the
        lane still puts the echo mode 19 times below the gain mode at tt, because the delay cells
-       pass about 0.57 each, and the loop gain falls five to six times from 0 to 85 C. Settle,
-       pre-run drift and overshoot stay open at some corners (design notes, adaptation loop).
+       pass about 0.5 each (delay bench gain_db, -5.8 dB at tt; 0.44 fitted in the lane), and
+       the loop gain falls five to six times from 0 to 85 C. Settle, pre-run drift and overshoot
+       stay open at some corners (design notes, adaptation loop).
      - Lane ``settle_pct`` (row settle), ``w0_move_pct`` and ``w1_move_pct``, and EVM (rows
        evm_typ and evm) at every corner.
    * - DR-16

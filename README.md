@@ -52,67 +52,70 @@ timing are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 All figures here are from the schematics, and the drawn core's below are from its extracted
-netlists. Each comes from one `signoff sim signoff/aegeq.toml BENCH --corner CORNER` run of this revision, one bench at one
-corner, with one ngspice thread a run; drift from `signoff sim signoff/aegeq.toml drift` with its
-40 fixed-seed samples. Rows in **bold** miss their limit and stand in `signoff/pending`. CPU is
-per corner, or per sample for drift, measured with up to ten runs sharing eight cores.
+netlists. Each comes from one clean-clone `.ci/run` on eight cores (`make test`: both sign-off
+configurations side by side, one ngspice thread a run), made on this revision's circuits,
+benches and configurations before its documents were written; drift from its 40 fixed-seed
+samples. Rows in **bold** miss their limit and stand in `signoff/pending`. CPU is per corner, or
+per sample for drift.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
 |---|---|---|---|---|---|---|---|
-| delay_mean (ps) | 47 to 53 | 49.8 | 49.8 | 49.9 | 48.6 | 49.8 | 176 to 289 s |
-| **delay_ripple (ps)** | at most 4 | 5.1 | 12.1 | 12.0 | 3.3 | 2.6 | (same run) |
-| itune_range (uA) | 50 to 400 | 299 | 248 | 196 | 400 | 359 | (same run) |
-| ota_gain (dB) | at least 60 | 66.6 | 66.3 | 64.6 | 67.0 | 63.7 | 41 to 49 s |
+| delay_mean (ps) | 47 to 53 | 49.7 | 49.7 | 49.8 | 49.7 | 49.7 | 187 to 276 s |
+| **delay_ripple (ps)** | at most 4 | 4.5 | 4.6 | 3.2 | 6.5 | 5.7 | (same run) |
+| itune_range (uA) | 50 to 400 | 309 | 274 | 244 | 377 | 347 | (same run) |
+| ota_gain (dB) | at least 60 | 66.6 | 66.3 | 64.6 | 67.0 | 63.7 | 66 to 95 s |
 | ota_pm (deg) | at least 60 | 81.8 | 81.4 | 81.6 | 82.3 | 82.4 | (same run) |
 | cmfb_pm (deg) | at least 45 | 58.8 | 57.3 | 57.9 | 61.1 | 61.0 | (same run) |
-| tapmul_linearity (%) | at most 5 | 2.5 | 1.7 | 1.8 | 3.9 | 2.8 | 16 to 28 s |
+| tapmul_linearity (%) | at most 5 | 2.5 | 1.7 | 1.8 | 3.9 | 2.8 | 24 to 53 s |
 | tapmul_vcb (V) | at least -0.15 | -0.12 | -0.13 | -0.12 | -0.12 | -0.13 | (same run) |
 | **tapmul_range (h)** | at least 1.6 | 1.78 | 1.77 | 1.35 | 2.03 | 1.63 | (same run) |
-| errgen_zero (x A) | 0.95 to 1.05 | 0.991 | 0.998 | 1.013 | 0.983 | 0.984 | 59 to 81 s |
+| errgen_zero (x A) | 0.95 to 1.05 | 0.991 | 0.998 | 1.013 | 0.983 | 0.984 | 82 to 115 s |
 | errcore_skew (ps) | -5 to 5 | 0.6 | 1.6 | 0.8 | 0.0 | -0.5 | (same run) |
-| bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 8 to 10 s |
-| **drift** (share of samples) | at least 0.95 | 0.75 at 2.25 V, 0 C | | | | | 10 to 19 s a sample |
-| evm_typ, evm (%) | 20 at tt, 25 | 2.1 | 2.5 | 4.4 | 2.2 | 4.3 | 1794 to 2020 s |
-| **h1_ratio** | -0.35 to -0.08 | -0.31 | -0.38 | -0.05 | -0.31 | -0.15 | (lane) |
-| **prerun_drift (%)** | at most 1 | 3.2 | 4.6 | 0.8 | 0.2 | 2.1 | (lane) |
-| **settle (%)** | at most 2 | 0.3 | 3.9 | 6.2 | 0.5 | 8.4 | (lane) |
-| **overshoot (%)** | at most 10 | 2.5 | 0.0 | 7.5 | 7.6 | 12.1 | (lane) |
-| **release_step (%)** | at most 1 | 0.19 | 0.51 | 1.92 | 0.69 | 0.38 | (lane) |
-| regressor_skew0 (ps) | -30 to 50 | 2 | -21 | -15 | 5 | 23 | (lane) |
-| regressor_skew1 (ps) | -30 to 50 | 9 | -22 | -10 | 14 | 38 | (lane) |
+| bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 7 to 13 s |
+| **drift** (share of samples) | at least 0.95 | 0.75 at 2.25 V, 0 C | | | | | 16 to 38 s a sample |
+| evm_typ, evm (%) | 20 at tt, 25 | 3.3 | 2.7 | 4.7 | 2.4 | 4.5 | 1057 to 1192 s |
+| **h1_ratio** | -0.35 to -0.08 | -0.24 | -0.28 | -0.05 | -0.29 | -0.12 | (lane) |
+| **prerun_drift (%)** | at most 1 | 3.4 | 4.8 | 0.6 | 0.6 | 1.5 | (lane) |
+| **settle (%)** | at most 2 | 4.7 | 2.2 | 7.8 | 0.3 | 10.0 | (lane) |
+| **overshoot (%)** | at most 10 | 7.1 | 6.0 | 8.3 | 9.3 | 14.7 | (lane) |
+| release_step (%) | at most 1 | 0.75 | 0.69 | 0.78 | 0.41 | 0.36 | (lane) |
+| regressor_skew0 (ps) | -30 to 50 | 16 | -4 | 10 | 17 | 33 | (lane) |
+| **regressor_skew1 (ps)** | -30 to 50 | 33 | 9 | 36 | 29 | 53 | (lane) |
 | vce_max (V) | at most 1.6 | 1.45 | 1.48 | 1.38 | 1.50 | 1.39 | (lane) |
-| **vcb_min (V)** | at least -0.2 | -0.31 | -0.29 | -0.28 | -0.39 | -0.36 | (lane) |
-| power (mW) | at most 100 at tt | 93.9 |  |  |  |  | (lane) |
+| **vcb_min (V)** | at least -0.2 | -0.31 | -0.29 | -0.28 | -0.38 | -0.36 | (lane) |
+| power (mW) | at most 100 at tt | 94.0 |  |  |  |  | (lane) |
 | ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | under 1 s |
 
-The lane equalizes at every corner with EVM of 2.1 to 4.4%. At tt its pre-run converges to
-h0 = 1.40 and h1 = -0.43, and the EVM over symbols 201 to 300 after the half preset is 2.1%, of
-which the .noise estimate (1.46 mV rms) adds 0.6 point. The weights are within 0.3% of h0 of
-their converged values at symbol 200 and move by 0.3 to 0.4% rms afterwards. Each gradient
-multiplier now takes its own regressor less 0.7 of the other tap's, which speeds the loop's echo
-mode, but from the pre-run's start at h0 = 1, h1 = 0 the echo mode still travels for several
-PRBS7 periods, so the last two periods differ by 3.2% at tt. At ss_hot tap 1 hardly equalizes
-(h1 / h0 = -0.05) with the regressors 10 to 15 ps early, and at ff_hot the half preset
-overshoots by 12%. The path from x0 to e's linear part is 130 to 171 ps over the corners, and
-the regressor skews come from fits of the EVM run's waveforms with 14 to 24% residual.
+The lane equalizes at every corner with EVM of 2.4 to 4.7%. At tt the pre-run's last PRBS7
+period holds h0 = 1.34 and h1 = -0.32, and the EVM over symbols 201 to 300 after the half preset
+is 3.3%, of which the .noise estimate (1.43 mV rms) adds 0.3 point. The weights move by 0.26
+and 0.36% of h0 rms over those symbols. The echo mode is slow near rest: from the pre-run's start
+at h0 = 1, h1 = 0, h1 still crawls after five periods (3.4% between the last two at tt), while
+from the half preset it passes the pre-run's end point within about 150 symbols, so settle and
+overshoot, which compare the two runs, read the pre-run's shortfall too. At ss_hot tap 1 hardly
+equalizes (h1 / h0 = -0.05). The path from x0 to e's linear part is 130 to 174 ps over the
+corners, and the regressor skews come from fits of the EVM run's waveforms with 12 to 22%
+residual; the forward sum is fitted as one cell for both taps (doc/design_notes.rst, Lane and
+benches).
 
 ![Lane eye at tt, symbols 201 to 300 (schematic)](doc/img/lane_eye_tt.png)
 ![Weight trajectories at tt (schematic)](doc/img/lane_weights_tt.png)
 
-The two plots were made by `scripts/plot_lane.py` from the tt lane run of the table, as
-`make lane` does. `.ci/run` on a clean clone of this revision gave the same figures and took
-37 minutes on 8 cores, 36 of them in signoff's spec group, whose slowest bench is the lane
-(1678 to 1943 CPU-s a corner there). The model rows (model_gap, model_converge, model_evm_ch3),
-the flow rows, the bandgap amplifier's stability row and the drawn core are not built or not landed yet and stand
-in `signoff/pending`, as do the misses found at crossed corners, which were run once outside CI
-(doc/design_notes.rst, Crossed corners).
+The two plots were made by `scripts/plot_lane.py` from the tt lane run of that `.ci/run`, as
+`make lane` does. The clean-clone `.ci/run` of the table took 30 minutes on 8 cores: the lane's
+configuration ran for 29 minutes beside the drawn core's (23 minutes), and each lane corner took
+22 to 24 minutes of wall time and 1057 to 1192 CPU-s, against the lane's 25-minute budget. The
+model rows (model_gap, model_converge, model_evm_ch3), the flow rows and the bandgap
+amplifier's stability row are not built yet and stand in `signoff/pending`, as do the misses
+found at crossed corners, which were run once outside CI (doc/design_notes.rst, Crossed
+corners).
 
 Current of each block at tt, from its own bench (the input stage's is its design value):
 
 | block | bench figure | current (mA) |
 |---|---|---|
 | aegeq_input | 25 unit sinks | 2.5 |
-| aegeq_delay, three | delay ``icell_ma`` | 3 x 3.81 |
+| aegeq_delay, three | delay ``icell_ma`` | 3 x 3.82 |
 | aegeq_tapmul, two | tapmul ``tapmul_ma`` | 2 x 3.95 |
 | aegeq_adder | tapmul ``adder_ma`` | 5.79 |
 | aegeq_errcore | errgen ``errcore_ma`` | 3.88 |
@@ -134,9 +137,9 @@ lane's five corners.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
 |---|---|---|---|---|---|---|---|
-| core_delay_fast (ps), itune 50 uA | at most 47 | 35.4 | 40.0 | 45.2 | 28.7 | 32.6 | 16 s |
+| core_delay_fast (ps), itune 50 uA | at most 47 | 35.4 | 40.0 | 45.2 | 28.7 | 32.6 | 29 to 73 s wall |
 | core_delay_slow (ps), itune 400 uA | at least 53 | 66.8 | 71.6 | 75.2 | 59.1 | 62.3 | (same run) |
-| core_delay_mean (ps) | 47 to 53 | 49.9 | 49.7 | 49.7 | 49.7 | 49.9 | 495 to 777 s |
+| core_delay_mean (ps) | 47 to 53 | 49.9 | 49.7 | 49.7 | 49.7 | 49.9 | 595 to 930 s |
 | **core_delay_ripple (ps)** | at most 4 | 8.6 | 14.0 | 13.4 | 5.2 | 3.9 | (same run) |
 | itune (uA), for information | pin range 50 to 400 | 257 | 222 | 164 | 320 | 285 | (same run) |
 
@@ -144,10 +147,11 @@ The extracted cell draws 3.77 mA at tt and trims to 50 ps at every corner. Its r
 row only at ff_hot, because the emitter zeros stay fixed while the trim moves the collector
 poles, so the band tilts upwards at the ss corners, and the self-heating network leaves a dip of
 about 5 ps at 0.1 GHz (design notes, Delay ripple attempts). On the extracted netlists the delay
-bench costs about four times the schematic's CPU (516 against 117 CPU-s at tt), and
-`signoff/core.toml` adds about 52 CPU-minutes to a CI run. The lane's benches in
-`signoff/aegeq.toml` still simulate the schematics of both drawn cells, which no longer carry
-wire estimates.
+bench costs about 3.4 times the schematic's CPU (637 against 187 CPU-s at tt in the same run),
+and `signoff/core.toml` takes about 61 CPU-minutes, beside the lane's configuration. The lane's
+benches in `signoff/aegeq.toml` still simulate the schematics of both drawn cells, which no
+longer carry wire estimates: with the extracted netlists the lane at tt took 23 minutes for its
+pre-run alone and ran out of its 40 minutes (design notes, Lane and benches).
 
 ## Running it
 
@@ -161,9 +165,10 @@ the IHP SG13G2 kit under `$PDK_ROOT`. Python packages are in `requirements.txt`.
     make test      # unit tests of the measurements, the layout, then both sign-off configurations
 
 `make test` is the test command that CI runs (`.ci/run`). After the unit tests and the layout it
-runs `signoff run signoff/aegeq.toml`, the lane's rows on the schematics, and then
-`signoff run signoff/core.toml`, the drawn core. Each prints its own verdict as its last line,
-and the revision is signed off only when both read `SIGNOFF PASS`. `SIGNOFF OPEN` means that
+runs `signoff run signoff/aegeq.toml`, the lane's rows on the schematics, and beside it
+`signoff run signoff/core.toml`, the drawn core, whose report follows the lane's. Each prints
+its own verdict as its last line, and the revision is signed off only when both read
+`SIGNOFF PASS`; make fails when either run fails. `SIGNOFF OPEN` means that
 every failing item is listed in `signoff/pending` with its reason. While designing, one bench
 runs at one corner with `signoff sim signoff/aegeq.toml BENCH --corner tt`, and the delay bench
 runs on the extracted delay cell with `signoff sim signoff/core.toml delay --corner tt`.
