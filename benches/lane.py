@@ -203,12 +203,16 @@ def weight_map(env, itune, wcm):
     The levels on the way back to zero are walked through, not kept.
     """
     step = 0.1125
-    walk = [0.0] + [step * k for k in range(1, 5)] + [2 * step, 0.0] + [-step * k for k in range(1, 5)] + [-2 * step, 0.0]
-    kept = [True] * 5 + [False, False] + [True] * 4 + [False, False]
-    levels = [(level, 0.0, keep) for level, keep in zip(walk, kept)]
-    levels += [(0.0, level, keep) for level, keep in zip(walk[1:], kept[1:])]
+    # (w0, w1, tables the point's gain goes into): both at zero first, then each tap out to each
+    # side and back to zero through a level already measured.
+    path = [(0.0, 0.0, (0, 1))]
+    for tap in (0, 1):
+        for side in (1, -1):
+            for level, kept in [(side * step * k, True) for k in range(1, 5)] + [(side * 2 * step, False), (0.0, False)]:
+                weights = (level, 0.0) if tap == 0 else (0.0, level)
+                path.append((*weights, (tap,) if kept else ()))
     inputs = (-0.01, 0.0, 0.01)
-    points = [(w0, w1, x) for w0, w1, _ in levels for x in inputs]
+    points = [(w0, w1, x) for w0, w1, _ in path for x in inputs]
 
     def pwl(column):
         return "pwl(v(s), " + ", ".join(f"{index},{point[column]:.6f}" for index, point in enumerate(points)) + ")"
@@ -224,12 +228,11 @@ def weight_map(env, itune, wcm):
     if len(pin) != len(points):
         raise BenchError(f"the weight map holds {len(pin)} points, not {len(points)}")
     tables = {0: [], 1: []}
-    for index, (level0, level1, keep) in enumerate(levels):
+    for index, (_, _, taps) in enumerate(path):
         span = slice(3 * index, 3 * index + 3)
-        for tap, weight in ((0, w0), (1, w1)):
-            # The first point, both weights at zero, belongs to both tables; each other kept level to its own tap.
-            if index == 0 or (keep and (level0, level1)[tap] != 0.0):
-                tables[tap].append((float(np.mean(weight[span])), line_fit(pin[span], out[span])[0]))
+        for tap in taps:
+            weight = (w0, w1)[tap]
+            tables[tap].append((float(np.mean(weight[span])), line_fit(pin[span], out[span])[0]))
     return {tap: np.array(sorted(table)) for tap, table in tables.items()}
 
 

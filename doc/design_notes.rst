@@ -599,6 +599,17 @@ Lane and benches
   With one other lane beside it the lane now takes 1039 CPU-s at ss_hot and 1133 at tt, in 16
   to 17 minutes; with up to eight runs sharing the cores, 1224 to 1345 CPU-s and 20 to 22 minutes
   at ss_cold, ff_cold and ff_hot.
+- The drawn core's configuration had its own deck for the trim's reach, an AC run at 50 and at
+  400 uA on the same circuit as the delay bench, which runs those two AC points first in its
+  trim search. Both gave the same figures to 0.001 ps at every corner, so rows core_delay_fast
+  and core_delay_slow now read the delay bench's gd_tune_min_ps and gd_tune_max_ps and the deck
+  is gone.
+- Read stage by stage (AC at 10 MHz in the delay bench's circuit at tt, itune 309 uA), the delay
+  cell's gains are 0.53, 1.03, 1.03, 1.03 and 0.87, 0.50 in all. Stage 5 was sized for a gain of
+  about 1.7, before the regressor networks took 750 ohm a side from every cell output. That load
+  is where the cell loses the gain that leaves tap 1's regressor mostly the other tap's (see
+  Adaptation loop), so stage 5's current or a lighter network is the lever on the echo mode.
+  The cell is drawn, so this is a change of the layout too. Not done yet.
 - With ngspice's output and error streams in one file, a note on the error stream landed in the
   middle of a printed number ('2.0Note:'), which stopped the delay bench at one crossed corner.
   The run helper keeps the two streams in files of their own and joins them in the log.

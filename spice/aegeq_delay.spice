@@ -74,7 +74,7 @@ xq5_p1 x_n c4_p e5_p vss npn13G2 Nx=1
 xq5_n1 x_p c4_n e5_n vss npn13G2 Nx=1
 xq5_p2 x_n c4_p e5_p vss npn13G2 Nx=1
 xq5_n2 x_p c4_n e5_n vss npn13G2 Nx=1
-xr_e5p e5_p t5 vss rppd w=2u l=0.695u b=0   ; 125 ohm a side, gain about 1.7 into the lane loads
+xr_e5p e5_p t5 vss rppd w=2u l=0.695u b=0   ; 125 ohm a side, gain 1.7 into the loads it was sized for; 0.87 under the regressor networks' 750 ohm a side (delay bench, tt)
 xr_e5n e5_n t5 vss rppd w=2u l=0.695u b=0
 xn_t5 t5 nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=8   ; 0.8 mA tail
 xr_l5p vdd x_p vss rppd w=1u l=1.672u b=0   ; 500 ohm, 0.2 V at 0.4 mA

@@ -137,9 +137,9 @@ lane's five corners.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
 |---|---|---|---|---|---|---|---|
-| core_delay_fast (ps), itune 50 uA | at most 47 | 35.4 | 40.0 | 45.2 | 28.7 | 32.6 | 29 to 73 s wall |
+| core_delay_fast (ps), itune 50 uA | at most 47 | 35.4 | 40.0 | 45.2 | 28.7 | 32.6 | 595 to 930 s |
 | core_delay_slow (ps), itune 400 uA | at least 53 | 66.8 | 71.6 | 75.2 | 59.1 | 62.3 | (same run) |
-| core_delay_mean (ps) | 47 to 53 | 49.9 | 49.7 | 49.7 | 49.7 | 49.9 | 595 to 930 s |
+| core_delay_mean (ps) | 47 to 53 | 49.9 | 49.7 | 49.7 | 49.7 | 49.9 | (same run) |
 | **core_delay_ripple (ps)** | at most 4 | 8.6 | 14.0 | 13.4 | 5.2 | 3.9 | (same run) |
 | itune (uA), for information | pin range 50 to 400 | 257 | 222 | 164 | 320 | 285 | (same run) |
 
