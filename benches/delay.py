@@ -314,6 +314,7 @@ def main():
     print(f"vce_max_v = {dc['vce_max']:.3f}")
     print(f"vcb_min_v = {dc['vcb_min']:.3f}")
     print(f"cpu_s = {cpu:.2f}")
+    np.savez(Path(env["SIGNOFF_DIR"]) / "group_delay.npz", freq=tran["freq"], delay=tran["delay"], itune=best)
     return 0
 
 

@@ -90,11 +90,14 @@ network passes 0.59 of r - 0.7 rx, loads each delay output with about 750 ohm a 
 quad bases' 90 fF, lands each regressor within about 10 ps of e's linear part at tt.
 
 The cross term is there for the loop's speed. The two regressors lie T/2 apart on a band-limited
-signal and correlate by about 0.8, so with plain regressors the echo mode (the weights' difference)
-is about 20 times slower than the gain mode. With r - 0.7 rx the spread falls to about 4, and the
-loop gain can rise without the gain mode ringing. The loop still settles at the same weights,
-because both products of e with r - 0.7 rx and rx - 0.7 r average to zero exactly where those with
-r and rx do.
+signal and correlate by 0.64 in the lane, so with plain regressors the echo mode (the weights'
+difference) is far slower than the gain mode. With r - 0.7 rx the loop's Jacobian, measured in
+the lane at tt by ``scripts/loop_jacobian.py`` on the schematic, still has a spread of 19 between
+the two modes, because each delay cell passes only about 0.5 under its lane loads and tap 1's
+crossed regressor is then mostly the other tap's. At ss_hot the echo mode has no restoring force.
+A behavioural model put the spread near 4, but it left out the delay cells' gain. The loop still
+settles at the same weights, because both products of e with r - 0.7 rx and rx - 0.7 r average
+to zero exactly where those with r and rx do.
 
 The loop's tolerance to this timing is one-sided. A regressor about 30 ps early lets tap 1 run
 away, as it did at ss_cold with an earlier attenuator, while up to about 50 ps late it converges
