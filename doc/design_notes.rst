@@ -255,6 +255,13 @@ Error generator
   triode. Shared common-mode resistors drop the error core by 0.2 V.
 - 320 um PMOS pairs in the gradient multipliers loaded the error followers enough to make x_eq
   to e 83 ps. Halving them and doubling the follower current gave 59 ps.
+- The loop drives the output to the mean magnitude of e's two outer zero crossings, which the
+  errgen bench, with one positive crossing at nominal, cannot see under mismatch. The modulus
+  bench sweeps x_eq over both signs. Over 40 fixed-seed samples at 2.25 V and 0 C (schematic,
+  ``signoff sim`` at tt with its ``at`` point) that mean lies at 0.83 to 1.15 A, 0.97 A on average
+  with 6.9% sigma, and 31 samples fall within 0.9 to 1.1 A against 38 needed. The two crossings
+  correlate by 0.52, so the spread is mostly the squarer against its A^2 replica. Matching them
+  more tightly (more units, degeneration, or a Gilbert squarer) is not done on this revision.
 
 Bias
 ----
@@ -271,6 +278,13 @@ Bias
   70 degrees in a harness with the loop broken at the output device's gate.
 - Under mismatch the start-up bench first compared both ramps with one copy's operating point,
   and every sample read 0. Each ramp is now held to its own copy.
+- The amplifier's margin came from a harness outside the benches that broke the loop in a copy of
+  the cell. The bandgap bench now reads it from the cell itself. A test current enters the
+  amplifier's output, and the impedance there is taken once with the loop closed and once with
+  1 F on both amplifier inputs, which holds them still without moving the operating point. By
+  Blackman's formula the loop gain is the ratio of the two, less one. The bench gives 50 dB and
+  62.6 to 70.4 degrees over the five corners (schematic, ``signoff sim`` one corner a run), the
+  harness's range.
 
 Adaptation loop
 ---------------

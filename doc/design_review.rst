@@ -334,3 +334,140 @@ fixes below.
      - serious
      - Adder and tap multiplier cuts (DR-19).
      - Row power and the README's current table.
+
+Review of the corners-and-core landing
+--------------------------------------
+
+The lane landed with EVM of 2.4 to 4.7% at the five corners and its core drawn and extracted.
+Its netlists, the tt lane's waveforms, the drift bench's 40 samples, an eight-sample mismatch run
+of the error core and a behavioural model of the loop with the lane's cell poles were read and
+run against each other by readers with no part in the design, and a second reading of the
+resulting plan added DR-35 to DR-41. Most fixes change the delay line, the bias or the error core,
+and are not built on this revision. Their rows stand in ``signoff/pending`` with the figures of
+the last run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-26
+     - Each delay cell passes 0.50 under its lane loads, so the gradient quads see 10% and 6% of
+       x0, tap 1's crossed regressor is mostly the other tap's, and the echo mode is slow at tt
+       and has no restoring force at ss_hot (h1 / h0 = -0.05).
+     - serious
+     - Regressors and tap inputs of equal effective amplitude, by lighter loads, line gain and
+       per-tap scaling within the power budget (DR-35). Not built on this revision.
+     - Rows h1_ratio, prerun_drift, settle and overshoot at every corner (pending), and the
+       model's converged h1 / h0 printed beside the lane's.
+   * - DR-27
+     - On a unity-gain line the cross share 0.7 sends the loop from the reset preset to tap 1 as
+       the main tap.
+     - serious
+     - The share is chosen again with the repaired line. Not built on this revision, which keeps
+       0.7 on today's line.
+     - The model bench's converged h1 / h0 from the reset preset at every corner, and row
+       h1_ratio.
+   * - DR-28
+     - The loop gain falls five to six times from 0 to 85 C, because every current is a flat
+       bandgap V/R, so no C_int serves both ends.
+     - serious
+     - Tail currents that track temperature, with the VT residual in one current-ratio stage
+       (DR-36, DR-39). Not built on this revision.
+     - Rows settle and overshoot at every corner (pending).
+   * - DR-29
+     - The drift bench takes full scale with 118 mV of regressor at the quad, about five times
+       the lane's own gradient, so its figure reads low by that factor.
+     - serious
+     - The drift bench's drive follows the regressor level that the lane prints, once the line's
+       gain is repaired. Not built on this revision.
+     - Row drift (pending).
+   * - DR-30
+     - Under mismatch the modulus that the loop converges to spreads by about 15%, past the 5%
+       that the EVM budget gives it, and no EVM row can see it.
+     - serious
+     - A project row on the mean magnitude of e's two outer zero crossings over 40 samples at
+       2.25 V and 0 C. The squarer and its replica are not rematched on this revision, so the
+       row misses (31 of 40 samples within 0.9 to 1.1 A).
+     - Row modulus, bench ``modulus`` (pending).
+   * - DR-31
+     - The crossed regressors premultiply the gradient by [[1, -c], [-c, 1]], so the loop's
+       dynamics are not the specified update.
+     - moderate
+     - Kept as a design decision, stated in the datasheet with its reason. The fixed points are
+       the plain CMA's, because the matrix is invertible for c < 1.
+     - The model's gradient multipliers carry the crossed network, and the datasheet's design
+       decisions.
+   * - DR-32
+     - With its inputs shorted a Gm-C integrator still drives its OTA's offset current into C_int,
+       so a hold through the input short lasts nanoseconds.
+     - moderate
+     - A hold that stops the OTA's output current into C_int, through its own level-shifted
+       control (freeze) from the control logic's synchronised hold input.
+     - Hold bench on aegeq_integ at every corner and under mismatch, and the lane's held run at
+       tt.
+   * - DR-33
+     - The lane runs on the drawn cells' schematics, which carry no wiring, and the extracted
+       netlists cost 2.4 times the schematic's CPU.
+     - moderate
+     - The lane stays on the schematics in CI. Its run on the extracted cells is not made on this
+       revision.
+     - Pending row core.
+   * - DR-34
+     - A project document quoted the behavioural model's mode spread (about 4) as the lane's.
+     - minor
+     - The block notes quote the lane's measured spread of 19 at tt.
+     - The datasheet's loop section.
+   * - DR-35
+     - A unity-gain line costs 10 to 18 mW at today's loads, because the regressor branches end on
+       the neighbouring output's antiphase, and a small-signal gain row can be met while stage 5
+       clips.
+     - serious
+     - The budget is equal effective regressors and tap inputs within 95 mW at tt, and any gain
+       of the delay cell is taken at 1.3 A. Not built on this revision.
+     - Row power, and the lane's regressor amplitudes once printed.
+   * - DR-36
+     - Currents that track temperature still leave the loop gain 2.3 to 2.9 times apart, because
+       the quads and the squarer scale with VT whatever their tails carry.
+     - serious
+     - The VT residual goes into one stage whose gain is a current ratio, or the quads are
+       degenerated. Not built on this revision.
+     - Rows settle and overshoot (pending).
+   * - DR-37
+     - With a spread of 12 to 20 and a factor-2 temperature range, an echo mode of 100 symbols
+       needs a gain mode faster than the loop's 0.7 ns of lags allows.
+     - serious
+     - Gain mode at least 12.5 symbols and echo mode at most 100 at every corner, a spread of 4
+       or less as the target. Not built on this revision.
+     - Rows overshoot and prerun_drift (pending).
+   * - DR-38
+     - A three-period pre-run leaves 2.3 to 5.2% between its last periods, and the extracted lane
+       takes about 57 CPU-minutes at its slowest corner.
+     - serious
+     - Five periods stay, the lane stays on the schematics in CI, and the model bench carries its
+       own trim and fits within 8 CPU-minutes a corner.
+     - CPU of each bench and of the whole run in the README.
+   * - DR-39
+     - Tails that track temperature against fixed fold currents cut one side of the tap quads off
+       at 85 C and starve the OTA's cascodes.
+     - moderate
+     - Only the tracking share is added to the fold currents. Not built on this revision, whose
+       currents are all flat.
+     - Rows tapmul_range, tapmul_vcb and the ota rows at every corner.
+   * - DR-40
+     - Each regressor branch ends on the other cell's antiphase, so delays B and C differ from
+       delay A in the lane and a model that copies delay A gets the regressors wrong.
+     - moderate
+     - The model fits each cell from its own input and output in the lane's loads, and the
+       regressor networks as a coupled two-port.
+     - Row model_gap at every corner.
+   * - DR-41
+     - The input short is 50 to 80 ohm across the gradient node's 1.2 kohm source, so a weight
+       held by it still adapts at about a twentieth of its rate.
+     - moderate
+     - Hold through freeze (DR-32); the input short is used only at release.
+     - Hold bench, and the lane's held run at tt.
