@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 LANE_OUT := build/lane
 
-.PHONY: all test check signoff lane ctrl tapmul layout clean
+.PHONY: all test check signoff lane ctrl flow tapmul layout clean
 
 all: test
 
@@ -14,6 +14,10 @@ check:
 # CONTROL LOGIC IN ICARUS
 ctrl:
 	$(PYTHON) benches/ctrl.py
+
+# CONTROL LOGIC THROUGH THE STOCK OPENROAD FLOW (ihp-sg13g2)
+flow:
+	flow/run.sh build/flow
 
 # WHOLE SIGN-OFF
 # Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is in signoff/pending.

@@ -1,18 +1,30 @@
-// Preset sequencer that releases the weight integrators after reset.
+// Preset sequencer and hold control of the weight integrators.
 `timescale 1ps / 1ps
 
+// After rst_n rises, en1 and en2 stay high for PRESET_CYCLES clocks; en1 falls first and en2 one
+// clock later. hold passes a two-flop synchroniser and then the freeze register, so freeze follows
+// the pin three rising edges after it changes. adapt is high only while en1, en2 and freeze are all
+// low: it is registered from the same next values as they are, so it changes on the same edge.
+// Reset values: en1 = en2 = 1 (preset), freeze = 0 and adapt = 0, synchroniser cleared. A hold held
+// through reset reaches freeze on the third edge after rst_n rises, before en2 falls for any
+// PRESET_CYCLES of 1 or more, so adapt never pulses. The preset count runs whatever hold does.
 module aegeq_ctrl #(
     parameter int PRESET_CYCLES = 64
 ) (
     input  logic clk,
     input  logic rst_n,
-    output logic en1,  // weights forced to their preset levels
-    output logic en2   // integrator inputs shorted
+    input  logic hold,    // asynchronous, from a pin
+    output logic en1,     // weights forced to their preset levels
+    output logic en2,     // integrator inputs shorted
+    output logic freeze,  // integrators' output current stopped, weights held
+    output logic adapt    // high while the weights are free to adapt
 );
 
   localparam int WIDTH = $clog2(PRESET_CYCLES + 1);
 
   logic [WIDTH-1:0] count;
+  logic hold_meta, hold_sync;  // the two synchroniser flops
+  logic en1_next, en2_next;
 
   // PRESET COUNT
   always_ff @(posedge clk or negedge rst_n) begin
@@ -23,15 +35,33 @@ module aegeq_ctrl #(
     end
   end
 
-  // RELEASE ORDER
+  // HOLD SYNCHRONISER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hold_meta <= 1'b0;
+      hold_sync <= 1'b0;
+    end else begin
+      hold_meta <= hold;
+      hold_sync <= hold_meta;
+    end
+  end
+
+  // RELEASE ORDER, FREEZE AND ADAPT
   // en1 falls first, so the preset switches open while the inputs are still shorted.
+  assign en1_next = count != WIDTH'(PRESET_CYCLES);
+  assign en2_next = en1;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en1 <= 1'b1;
       en2 <= 1'b1;
+      freeze <= 1'b0;
+      adapt <= 1'b0;
     end else begin
-      en1 <= count != WIDTH'(PRESET_CYCLES);
-      en2 <= en1;
+      en1 <= en1_next;
+      en2 <= en2_next;
+      freeze <= hold_sync;
+      adapt <= !(en1_next || en2_next || hold_sync);
     end
   end
 
