@@ -1,13 +1,6 @@
 // Preset sequencer and hold control of the weight integrators.
 `timescale 1ps / 1ps
 
-// After rst_n rises, en1 and en2 stay high for PRESET_CYCLES clocks; en1 falls first and en2 one
-// clock later. hold passes a two-flop synchroniser and then the freeze register, so freeze follows
-// the pin three rising edges after it changes. adapt is high only while en1, en2 and freeze are all
-// low: it is registered from the same next values as they are, so it changes on the same edge.
-// Reset values: en1 = en2 = 1 (preset), freeze = 0 and adapt = 0, synchroniser cleared. A hold held
-// through reset reaches freeze on the third edge after rst_n rises, before en2 falls for any
-// PRESET_CYCLES of 1 or more, so adapt never pulses. The preset count runs whatever hold does.
 module aegeq_ctrl #(
     parameter int PRESET_CYCLES = 64
 ) (
@@ -47,7 +40,8 @@ module aegeq_ctrl #(
   end
 
   // RELEASE ORDER, FREEZE AND ADAPT
-  // en1 falls first, so the preset switches open while the inputs are still shorted.
+  // en1 falls first, so the preset switches open while the inputs are still shorted. adapt is
+  // registered from the same next values, so it never overlaps en1, en2 or freeze.
   assign en1_next = count != WIDTH'(PRESET_CYCLES);
   assign en2_next = en1;
 
