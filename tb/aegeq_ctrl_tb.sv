@@ -1,13 +1,6 @@
 // Self-checking testbench of the preset sequencer and its hold.
 `timescale 1ps / 1ps
 
-// Every clock, 1 ps after the rising edge, the four outputs are compared with what the specification
-// gives from the inputs alone: en1 high until the (PRESET_CYCLES + 1)th rising edge after rst_n rises,
-// en2 one edge later, freeze equal to hold as the third rising edge before sampled it (two
-// synchroniser flops and the freeze register), adapt high only while the other three are low.
-// Directed scenes change hold in every state, at times that drift against the clock, and reset in
-// the middle of sequences. The synchroniser's latency is measured on its own, and a state in which
-// hold never rose or fell, or no reset came, counts as a failure of the bench's coverage.
 module aegeq_ctrl_tb;
 
   localparam int PRESET_CYCLES = 5;
