@@ -1,10 +1,4 @@
-"""Flow bench: the stock OpenROAD flow on the control logic, then its final checks at both corners.
-
-flow/run.sh runs ORFS on aegeq_ctrl (ihp-sg13g2) in $SIGNOFF_DIR/flow and flow/final_check.tcl on the final
-database. This prints violations (routing DRC markers plus antenna nets), the worst setup and hold slack over
-the slow and fast corners with the 5% derate, and the children's CPU seconds. A missing report, a line that
-does not parse or a failed step exits non-zero.
-"""
+"""Flow bench: the stock OpenROAD flow on the control logic, then its final checks at both corners."""
 
 import os
 import re
