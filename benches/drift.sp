@@ -41,8 +41,10 @@ rx1n rx_s rx1_n 160
 * fails at 0 C.
 xgrad0 e_p e_n r0_p r0_n rx0_p rx0_n g0_p g0_n nb pb vdd 0 aegeq_gradmul
 xgrad1 e_p e_n r1_p r1_n rx1_p rx1_n g1_p g1_n nb pb vdd 0 aegeq_gradmul
-xint0 g0_p g0_n w0_p w0_n wcm wcm 0 0 wcm nb pb vdd vdig 0 aegeq_integ
-xint1 g1_p g1_n w1_p w1_n wcm wcm 0 0 wcm nb pb vdd vdig 0 aegeq_integ
+xint0 g0_p g0_n w0_p w0_n wcm wcm 0 0 freeze wcm nb pb vdd vdig 0 aegeq_integ
+xint1 g1_p g1_n w1_p w1_n wcm wcm 0 0 freeze wcm nb pb vdd vdig 0 aegeq_integ
+vfreeze freezes 0 0
+rfreeze freezes freeze 1k
 ehold hold 0 wcm 0 1
 vw0p w0_p hold 0
 vw0n w0_n hold 0

@@ -35,9 +35,11 @@ ven1 en1s 0 dc 0 pwl(0 {vdig} 16n {vdig} 16.05n 0)
 ven2 en2s 0 dc 0 pwl(0 0 6n 0 6.05n {vdig} 18n {vdig} 18.05n 0)
 ren1 en1s en1 1k
 ren2 en2s en2 1k
+vfreeze freezes 0 0
+rfreeze freezes freeze 1k
 
 * DEVICE UNDER TEST
-xdut g_p g_n w_p w_n wpre_p wpre_n en1 en2 wcm nb pb vdd_i vdig 0 aegeq_integ
+xdut g_p g_n w_p w_n wpre_p wpre_n en1 en2 freeze wcm nb pb vdd_i vdig 0 aegeq_integ
 
 * WEIGHT PAIR LOAD
 xload d_p d_n w_p w_n o_p o_n nb pb vdd 0 aegeq_tapmul
