@@ -101,7 +101,9 @@ def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp"):
         f"vdigsup vdig 0 {vdig}",
         "iiref iref 0 100u",
         f"iitune itune 0 {itune:.6e}",
-        "xl in_p in_n out_p out_n iref itune wp0p wp0n wp1p wp1n en1 en2 vdd vdig 0 aegeq_lane",
+        "xl in_p in_n out_p out_n iref itune wp0p wp0n wp1p wp1n en1 en2 freeze vdd vdig 0 aegeq_lane",
+        "vfreeze freeze_s 0 0",
+        "rfreeze freeze_s freeze 1k",
         "",
         "* PRESET LEVELS, 100 OHM SOURCES",
     ]
@@ -275,7 +277,7 @@ def npn_nodes(env):
                 walk(model, f"{prefix}.{instance}", dict(zip(cells[model][0], resolved)))
 
     lane_ports = cells["aegeq_lane"][0]
-    top = ["in_p", "in_n", "out_p", "out_n", "iref", "itune", "wp0p", "wp0n", "wp1p", "wp1n", "en1", "en2", "vdd", "vdig", "0"]
+    top = ["in_p", "in_n", "out_p", "out_n", "iref", "itune", "wp0p", "wp0n", "wp1p", "wp1n", "en1", "en2", "freeze", "vdd", "vdig", "0"]
     walk("aegeq_lane", "xl", dict(zip(lane_ports, top)))
     if len(found) < 20:
         raise BenchError(f"only {len(found)} npn13G2 found in the lane")

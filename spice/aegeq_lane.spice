@@ -1,4 +1,4 @@
-.subckt aegeq_lane in_p in_n out_p out_n iref itune wpre0_p wpre0_n wpre1_p wpre1_n en1 en2 vdd vdig vss
+.subckt aegeq_lane in_p in_n out_p out_n iref itune wpre0_p wpre0_n wpre1_p wpre1_n en1 en2 freeze vdd vdig vss
 
 * BIAS
 xbias iref itune nb pb ntune wcm vdd vss aegeq_bias
@@ -49,6 +49,6 @@ xgrad0 e_p e_n x2_p x2_n x3_p x3_n g0_p g0_n nb pb vdd vss aegeq_gradmul
 xgrad1 e_p e_n x3_p x3_n x2_p x2_n g1_p g1_n nb pb vdd vss aegeq_gradmul
 
 * WEIGHT INTEGRATORS
-xint0 g0_p g0_n w0_p w0_n wpre0_p wpre0_n en1 en2 wcm nb pb vdd vdig vss aegeq_integ
-xint1 g1_p g1_n w1_p w1_n wpre1_p wpre1_n en1 en2 wcm nb pb vdd vdig vss aegeq_integ
+xint0 g0_p g0_n w0_p w0_n wpre0_p wpre0_n en1 en2 freeze wcm nb pb vdd vdig vss aegeq_integ
+xint1 g1_p g1_n w1_p w1_n wpre1_p wpre1_n en1 en2 freeze wcm nb pb vdd vdig vss aegeq_integ
 .ends aegeq_lane
