@@ -16,9 +16,9 @@ rg_p gs_p g_p 600
 rg_n gs_n g_n 600
 
 * PRESET AND CONTROLS
-* The inputs open 300 ns before the preset releases, because the OTA's starved folding node takes
-* that long to settle at ss_cold, and an unsettled reference reads as an exit step. The weight then
-* ramps from -0.24 V, freeze takes hold near -0.1 V and releases 1 us later.
+* The inputs open 300 ns before the preset releases, because the starved folding node of the OTA
+* settles over hundreds of nanoseconds at ss_cold, and an unsettled reference reads as an exit step.
+* The weight then ramps from about -0.24 V, freeze takes hold near -0.1 V and releases 1 us later.
 e_wpp wpp0 0 wcm 0 1
 e_wpn wpn0 0 wcm 0 1
 vpre_p wpp wpp0 -0.14
