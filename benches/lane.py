@@ -32,6 +32,9 @@ SHUNT = "option rshunt=1e12"  # 1 Tohm on every node: npn13G2 self-heating stall
 # CPU time. Not for .noise, which KLU breaks, nor for the DC weight map, whose first point it lost.
 KLU = "option klu"
 RELEASE_DELAY = 1e-9    # level shifter and switch delay after en1 falls at the lane's pin
+HOLD_FROM = 40          # the held run asserts the hold pin at this symbol, for HOLD_SYMBOLS
+HOLD_SYMBOLS = 100
+HOLD_SETTLED = (1e-9, 2e-9)  # after freeze changes at the pin, past its level shifter and steering
 LATEST_START = 7.5e-9   # the transient covers symbol 1 starting no later than this
 SYMBOLS = 300
 PERIOD = 127            # PRBS7
@@ -52,7 +55,7 @@ class BenchError(ngspice_run.RunError):
 # ENVIRONMENT AND RUNS
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDIG"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDIG", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("missing environment: " + ", ".join(missing))
@@ -60,6 +63,7 @@ def environment():
     env["folder"] = Path(env["SIGNOFF_DIR"])
     env["vdd"] = float(env["SIGNOFF_VDD"])
     env["vdig"] = float(env["SIGNOFF_VDIG"])
+    env["corner"] = env["SIGNOFF_CORNER"]
     env["cpu"] = 0.0
     env["lock"] = threading.Lock()
     return env
@@ -70,6 +74,25 @@ def run_deck(env, name, lines, control):
     with env["lock"]:
         env["cpu"] += cpu
     return text
+
+
+def klu_transient(env, name, lines, control):
+    """A transient deck on KLU, started from an operating point that the default solver found.
+
+    KLU loses the lane's operating point at some presets, stalling on the bandgap core's npn13G2,
+    while the default solver finds it in one pass. So an operating point of the same circuit runs
+    first, and its node voltages enter the KLU run as .nodeset lines.
+    """
+    written = env["folder"] / f"{name}_nodes.txt"
+    if written.exists():
+        written.unlink()
+    run_deck(env, f"{name}_op", lines, [SHUNT, "op", f"wrnodev {written.name}"])
+    found = re.findall(r"(?m)^\.ic (v\(\S+\) = \S+)$", written.read_text() if written.exists() else "")
+    if len(found) < 100:
+        raise BenchError(f"the operating point of {name} wrote {len(found)} node voltages")
+    nodeset = env["folder"] / f"{name}_nodeset.spice"
+    nodeset.write_text("".join(f".nodeset {line}\n" for line in found))
+    return run_deck(env, name, lines + [f".include {nodeset}"], [SHUNT, KLU] + control)
 
 
 def echoed(text, name):
@@ -84,12 +107,13 @@ def echoed(text, name):
 
 # CIRCUIT
 
-def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp"):
+def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp", hold=None):
     """The lane between a 50 ohm source and its output load. wpre holds the four preset levels,
     each a number or a behavioural source's expression.
 
-    With en_dc the enables are DC levels (for operating points, maps and noise); without it the
-    control RTL drives them through bridges.
+    With en_dc the enables are DC levels (for operating points, maps and noise) and freeze is low;
+    without it the control RTL drives en1, en2 and freeze through bridges, and hold, a list of
+    (time, 0 or 1) corners, drives its asynchronous hold pin (low throughout by default).
     """
     vdd, vdig = env["vdd"], env["vdig"]
     lines = [
@@ -102,8 +126,6 @@ def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp"):
         "iiref iref 0 100u",
         f"iitune itune 0 {itune:.6e}",
         "xl in_p in_n out_p out_n iref itune wp0p wp0n wp1p wp1n en1 en2 freeze vdd vdig 0 aegeq_lane",
-        "vfreeze freeze_s 0 0",
-        "rfreeze freeze_s freeze 1k",
         "",
         "* PRESET LEVELS, 100 OHM SOURCES",
     ]
@@ -125,23 +147,42 @@ def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp"):
         "xcl_n out_n 0 cap_cmim w=5.8u l=5.8u",
     ]
     if en_dc is not None:
-        lines += [f"ven1 en1 0 {en_dc[0] * vdig}", f"ven2 en2 0 {en_dc[1] * vdig}"]
+        lines += [f"ven1 en1 0 {en_dc[0] * vdig}", f"ven2 en2 0 {en_dc[1] * vdig}", "vfreeze freeze_s 0 0",
+                  "rfreeze freeze_s freeze 1k"]
     else:
+        corners = " ".join(f"{moment:.4e} {level * vdig:.3f}" for moment, level in hold_corners(hold or []))
         lines += [
             "",
             "* CONTROL LOGIC IN ICARUS, 50 PS BRIDGE EDGES AND 1 KOHM DRIVERS",
             f"vclk clk 0 pulse(0 {vdig} 1n 50p 50p {CLOCK / 2 - 50e-12:.4e} {CLOCK:.4e})",
             f"vrst rst 0 pwl(0 {vdig} 0.1n {vdig} 0.15n 0 0.6n 0 0.65n {vdig})",
-            "ain [clk rst] [dclk drst] adc_ctrl",
+            f"vhold hold 0 pwl({corners})",
+            "ain [clk rst hold] [dclk drst dhold] adc_ctrl",
             f".model adc_ctrl adc_bridge in_low={0.3 * vdig:.3f} in_high={0.7 * vdig:.3f} rise_delay=1p fall_delay=1p",
-            "actrl [dclk drst] [den1 den2] ctrl",
+            "actrl [dclk drst dhold] [den1 den2 dfreeze dadapt] ctrl",
             f'.model ctrl d_cosim simulation="ivlng" sim_args=["{ctrl}"] delay=1p',
             "aout [den1 den2] [den1a den2a] dac_ctrl",
             f".model dac_ctrl dac_bridge out_low=0 out_high={vdig} t_rise=50p t_fall=50p",
+            "* The outputs are unknown until the reset pulse. Freeze then sits low, because at the bridge's",
+            "* default half level its latch is undecided and the operating point fails.",
+            "astatus [dfreeze dadapt] [dfreezea dadapta] dac_status",
+            f".model dac_status dac_bridge out_low=0 out_high={vdig} out_undef=0 t_rise=50p t_fall=50p",
             "rdrv1 den1a en1 1k",
             "rdrv2 den2a en2 1k",
+            "rdrv3 dfreezea freeze 1k",
+            "rdrv4 dadapta adapt 1k",
         ]
     return lines
+
+
+def hold_corners(hold):
+    """PWL corners of the hold pin: low from time zero, then each (time, level) with a 50 ps edge."""
+    corners, level = [(0.0, 0)], 0
+    for moment, wanted in hold:
+        if wanted != level:
+            corners += [(moment, level), (moment + 50e-12, wanted)]
+            level = wanted
+    return corners
 
 
 def source_lines(env, data):
@@ -298,7 +339,7 @@ def transient(env, name, itune, wpre, data, stop, monitor=True):
             "xl.x1_p", "xl.x1_n", "xl.e_p", "xl.e_n", *REGRESSORS, *nodes]
     if monitor:
         save += ["vsup#branch", "vdigsup#branch"]
-    control = [SHUNT, KLU, f"save {' '.join(dict.fromkeys(save))}",
+    control = [f"save {' '.join(dict.fromkeys(save))}",
                f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_wave v(out_p)-v(out_n) v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) "
@@ -318,7 +359,7 @@ def transient(env, name, itune, wpre, data, stop, monitor=True):
         control += ["echo vce_hi_v = $&vce_hi", "echo vce_lo_v = $&vce_lo", "echo vcb_lo_v = $&vcb_lo",
                     "echo lowest vcb in $vcb_device", "let pvdd = mean(-vsup#branch)", "let pvdig = mean(-vdigsup#branch)",
                     "echo ivdd_a = $&pvdd", "echo ivdig_a = $&pvdig"]
-    text = run_deck(env, name, lines, control)
+    text = klu_transient(env, name, lines, control)
     time_points, out, w0, w1, x0, err, en1, x1, r0, r1 = read_columns(env["folder"] / f"{name}_wave", 10)
     return text, {"t": time_points, "y": out / 2, "w0": w0, "w1": w1, "x0": x0 / 2, "x1": x1 / 2, "e": err,
                   "r0": r0 / 2, "r1": r1 / 2, "en1": en1}
@@ -419,10 +460,10 @@ def release_step(env, itune, wcm, weights):
     """
     lines = lane_lines(env, itune, presets(wcm, weights), ctrl="ctrl_release.vvp") + dc_source_lines(env)
     stop = RELEASE_PRESET_CYCLES * CLOCK
-    control = [SHUNT, KLU, "save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+    control = ["save en1 xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames",
                "wrdata release_wave v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) v(en1)"]
-    run_deck(env, "release", lines, control)
+    klu_transient(env, "release", lines, control)
     time_points, w0, w1, en1 = read_columns(env["folder"] / "release_wave", 4)
     falls = np.nonzero((en1[:-1] >= env["vdig"] / 2) & (en1[1:] < env["vdig"] / 2))[0]
     if len(falls) != 1:
@@ -440,6 +481,43 @@ def release_step(env, itune, wcm, weights):
         steps.append(abs(float(np.mean(weight[settled])) - before))
         glitches.append(float(np.max(np.abs(weight[between] - before))))
     return 100 * max(steps) / WEIGHT_FULL_SCALE, 100 * max(glitches) / WEIGHT_FULL_SCALE
+
+
+def held_run(env, itune, wcm, weights, data):
+    """The lane at its converged weights with data running, held for about HOLD_SYMBOLS mid-run.
+
+    The hold pin rises at symbol HOLD_FROM and falls HOLD_SYMBOLS later; freeze follows it through
+    the controller's synchroniser. Returns (moved, step) in percent of full scale: the largest
+    change of either weight from HOLD_SETTLED after freeze rises to the moment it falls, and the
+    change across the release, from the last 0.5 ns held to HOLD_SETTLED after freeze falls.
+    """
+    rise = LATEST_START + HOLD_FROM * T
+    fall = rise + HOLD_SYMBOLS * T
+    stop = fall + 3 * CLOCK + HOLD_SETTLED[1] + 1e-9
+    lines = lane_lines(env, itune, presets(wcm, weights), hold=[(rise, 1), (fall, 0)]) + source_lines(env, data)
+    control = ["save freeze xl.w0_p xl.w0_n xl.w1_p xl.w1_n", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+               "set wr_singlescale", "set wr_vecnames",
+               "wrdata held_wave v(xl.w0_p)-v(xl.w0_n) v(xl.w1_p)-v(xl.w1_n) v(freeze)"]
+    klu_transient(env, "held", lines, control)
+    time_points, w0, w1, freeze = read_columns(env["folder"] / "held_wave", 4)
+    level = env["vdig"] / 2
+    rises = np.nonzero((freeze[:-1] < level) & (freeze[1:] >= level))[0]
+    falls = np.nonzero((freeze[:-1] >= level) & (freeze[1:] < level))[0]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise BenchError(f"freeze rose {len(rises)} and fell {len(falls)} times in the held run")
+    held_from, held_to = time_points[rises[0]] + HOLD_SETTLED[0], time_points[falls[0]]
+    first, last = (held_to + edge for edge in HOLD_SETTLED)
+    if last > time_points[-1]:
+        raise BenchError("the held run ended before the settled window")
+    held = (time_points >= held_from) & (time_points <= held_to)
+    ahead = (time_points >= held_to - 0.5e-9) & (time_points < held_to)
+    settled = (time_points >= first) & (time_points < last)
+    moved, steps = [], []
+    for weight in (w0, w1):
+        span = weight[held]
+        moved.append(float(np.max(np.abs(span - span[0]))))
+        steps.append(abs(float(np.mean(weight[settled])) - float(np.mean(weight[ahead]))))
+    return 100 * max(moved) / WEIGHT_FULL_SCALE, 100 * max(steps) / WEIGHT_FULL_SCALE
 
 
 def compile_ctrl(env):
@@ -480,15 +558,19 @@ def main():
 
     # EVM RUN FROM HALF THE CONVERGED WEIGHTS, WITH THE RELEASE RUN AND THE NOISE BESIDE IT
     # The three need only the pre-run's result, so they run side by side, one ngspice each.
+    # The held run shows the hold with data running. It runs at tt alone, because the hold bench
+    # covers the integrator's hold at every corner and under mismatch.
     half = [weight / 2 for weight in converged]
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         running = pool.submit(transient, env, "evmrun", itune, presets(wcm, half), data,
                               LATEST_START + (SYMBOLS + MARGIN) * T)
         releasing = pool.submit(release_step, env, itune, wcm, half)
         noisy = pool.submit(noise, env, itune, wcm, converged)
+        holding = pool.submit(held_run, env, itune, wcm, converged, data) if env["corner"] == "tt" else None
         text, run = running.result()
         step, glitch = releasing.result()
         noise_rms = noisy.result()
+        held = holding.result() if holding else None
     if abs(symbol_start(run, env["vdig"]) - start) > T / 2:
         raise BenchError("the two runs released at different symbols")
     raw_evm = evm(run["t"], run["y"], sent, start, T, phase, A, SYMBOLS - 99, SYMBOLS, lag)
@@ -525,6 +607,9 @@ def main():
     print(f"vce_min_v = {echoed(text, 'vce_lo_v'):.4f}")
     print(f"vcb_min_v = {echoed(text, 'vcb_lo_v'):.4f}")
     print(f"power_mw = {power * 1e3:.2f}")
+    if held:
+        print(f"held_move_pct = {held[0]:.4f}")
+        print(f"held_release_pct = {held[1]:.4f}")
     print(f"cpu_s = {env['cpu']:.1f}")
     np.savez(env["folder"] / "lane_waves.npz", t=run["t"], y=run["y"], w0=run["w0"], w1=run["w1"], sent=sent,
              start=start, period=T, phase=phase, lag=lag, pre_w0=pre["w0"], pre_w1=pre["w1"], pre_t=pre["t"],

@@ -55,7 +55,7 @@ aegeq_tapmul  d_p d_n w_p w_n o_p o_n nb pb vdd vss                  data times 
 aegeq_adder   o_p o_n y_p y_n nb vdd vss                             common loads and CE gain stage
 aegeq_errcore y_p y_n e_p e_n nb pb vdd vss                          e = x_eq (A^2 - x_eq^2)
 aegeq_gradmul e_p e_n r_p r_n rx_p rx_n g_p g_n nb pb vdd vss        g = e (r - 0.7 rx) on resistive loads
-aegeq_integ   g_p g_n w_p w_n wpre_p wpre_n en1 en2 wcm nb pb        Gm-C integrator, preset, shifters
+aegeq_integ   g_p g_n w_p w_n wpre_p wpre_n en1 en2 freeze wcm nb pb Gm-C integrator, preset, hold, shifters
               vdd vdig vss
 ============= ====================================================== ==================================
 
@@ -107,5 +107,5 @@ waveforms and holds each regressor between 30 ps early and 50 ps late of e's lin
 Each weight integrates g, the gradient multiplier's output on 600 ohm loads, through a Gm-C
 stage. Every lag in that path counts against the loop's fast mode: the folded pair's drain node
 (about 70 ps), the gradient node with the OTA's 48 um2 input pair (about 200 ps) and the OTA's
-second pole (0.66 to 0.91 GHz over corners). The loop gain is set by C_int (0.25 pF) together
+second pole (0.62 to 0.86 GHz over corners). The loop gain is set by C_int (0.25 pF) together
 with about 1.2 pF of switches and weight-pair gates on each weight node.
