@@ -1,0 +1,359 @@
+"""Block simulations of the lane and the model parameters fitted from them."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import lane  # noqa: E402
+from measure.evm import prbs7  # noqa: E402
+from measure.skew import fit_delay, fit_error_timing  # noqa: E402
+from measure.transfer import line_fit, read_columns  # noqa: E402
+
+OPEN_SYMBOLS = 80        # open-loop lane transient, PRBS7 through the channel
+OPEN_SKIP = 1e-9         # start of the open-loop fits, past the rest before the first symbol
+OPEN_WEIGHTS = (0.5, 0.0)  # h0 = 0.5 keeps e well away from zero, so both of its parts carry signal
+SWEEP = 0.16             # input of the lane's DC sweep, single-ended, at h0 = 1
+ERROR_SPAN = 1.4         # the error core's cubic is fitted for |x_eq| up to this many A
+DELAY_POLES = 3          # poles that stand for one fitted delay
+GRAD_EDGE = 20e-12
+GRAD_SYMBOLS = 100       # gradient transient, e as PRBS7 levels
+GRAD_RELEASE = 1e-9      # en1 falls here in the gradient transient, en2 one clock later
+GRAD_FIT_START = 6e-9     # past both level shifters after en2 falls
+SOURCE_R = 160           # delay cell output resistance, as the drift bench drives the regressors
+ERROR_R = 50             # error core follower output resistance
+
+
+class FitError(lane.BenchError):
+    pass
+
+
+def poles(delay, tau, count=DELAY_POLES):
+    """Pole time constants for a fitted delay and pole: count equal poles for the delay, then tau.
+
+    A fitted delay below zero is folded into the pole, which keeps the group delay; a group delay
+    below zero has no pole chain and fails.
+    """
+    if not (np.isfinite(delay) and np.isfinite(tau)) or tau < 0:
+        raise FitError(f"a fitted delay of {delay} s with a pole of {tau} s is not a timing")
+    if delay >= 0:
+        return [delay / count] * count + [tau]
+    if delay + tau < 0:
+        raise FitError(f"a fitted group delay of {1e12 * (delay + tau):.1f} ps is negative")
+    return [0.0] * count + [delay + tau]
+
+
+def shared_poles(delays, tau, count=DELAY_POLES):
+    """Pole chains for several fitted delays ahead of one common pole. A delay below zero moves
+    time from the common pole into every chain, which keeps each path's group delay."""
+    early = min(0.0, *delays)
+    if not all(np.isfinite(delay) for delay in delays) or tau + early < 0:
+        raise FitError(f"fitted delays of {[1e12 * delay for delay in delays]} ps with a {1e12 * tau:.1f} ps pole "
+                       "have no pole chain")
+    return [[(delay - early) / count] * count for delay in delays], tau + early
+
+
+def checked(name, function, *args, **kwargs):
+    try:
+        return function(*args, **kwargs)
+    except ValueError as error:
+        raise FitError(f"{name} fit: {error}") from None
+
+
+# BLOCK SIMULATIONS
+
+def open_loop(env, itune, wcm, maps, name="open"):
+    """Lane transient with both weights forced on their presets, saving every block boundary."""
+    weights = [lane.to_weight(maps[0], OPEN_WEIGHTS[0]), lane.to_weight(maps[1], OPEN_WEIGHTS[1])]
+    data = prbs7(OPEN_SYMBOLS)
+    stop = (OPEN_SYMBOLS + 1) * lane.T
+    lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1)) + lane.source_lines(env, data)
+    vectors = ["v(in_p)-v(in_n)", "v(xl.x0_p)-v(xl.x0_n)", "v(xl.x1_p)-v(xl.x1_n)", "v(xl.x2_p)-v(xl.x2_n)",
+               "v(xl.x3_p)-v(xl.x3_n)", "v(out_p)-v(out_n)", "v(xl.e_p)-v(xl.e_n)",
+               f"v({lane.REGRESSORS[0]})-v({lane.REGRESSORS[1]})", f"v({lane.REGRESSORS[2]})-v({lane.REGRESSORS[3]})"]
+    save = ["in_p", "in_n", "out_p", "out_n", "xl.x0_p", "xl.x0_n", "xl.x1_p", "xl.x1_n", "xl.x2_p", "xl.x2_n",
+            "xl.x3_p", "xl.x3_n", "xl.e_p", "xl.e_n", *lane.REGRESSORS]
+    control = [lane.SHUNT, lane.KLU, f"save {' '.join(save)}", f"tran {lane.STEP:.3e} {stop:.4e} 0 {lane.STEP:.3e}",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_wave {' '.join(vectors)}"]
+    lane.run_deck(env, name, lines, control)
+    columns = checked("open-loop record", read_columns, env["folder"] / f"{name}_wave", 10)
+    keys = ["t", "pin", "x0", "x1", "x2", "x3", "y", "e", "q0", "q1"]
+    wave = dict(zip(keys, columns))
+    for key in keys[1:]:
+        if key != "e":
+            wave[key] = wave[key] / 2
+    return wave, weights
+
+
+def dc_sweep(env, itune, wcm, maps, name="sweep"):
+    """DC transfer of every block at h0 = 1, h1 = 0, the input swept over +-SWEEP."""
+    weights = [lane.to_weight(maps[0], 1.0), lane.to_weight(maps[1], 0.0)]
+    lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1)) + [
+        "vx x 0 0", "bsp sp 0 v = hlevel + v(x)", "bsn sn 0 v = hlevel - v(x)", "rsp sp in_p 50", "rsn sn in_n 50"]
+    vectors = ["v(in_p)-v(in_n)", "v(xl.x0_p)-v(xl.x0_n)", "v(xl.x1_p)-v(xl.x1_n)", "v(xl.x2_p)-v(xl.x2_n)",
+               "v(xl.x3_p)-v(xl.x3_n)", "v(out_p)-v(out_n)", "v(xl.e_p)-v(xl.e_n)",
+               f"v({lane.REGRESSORS[0]})-v({lane.REGRESSORS[1]})", f"v({lane.REGRESSORS[2]})-v({lane.REGRESSORS[3]})",
+               "(v(xl.e_p)+v(xl.e_n))/2", "(v(xl.x2_p)+v(xl.x2_n))/2"]
+    control = [lane.SHUNT, f"dc vx {-SWEEP} {SWEEP + 1e-6} 0.005", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name} {' '.join(vectors)}"]
+    lane.run_deck(env, name, lines, control)
+    columns = checked("DC sweep", read_columns, env["folder"] / name, 12)
+    keys = ["s", "pin", "x0", "x1", "x2", "x3", "y", "e", "q0", "q1", "e_cm", "x_cm"]
+    sweep = dict(zip(keys, columns))
+    for key in ("pin", "x0", "x1", "x2", "x3", "y", "q0", "q1"):
+        sweep[key] = sweep[key] / 2
+    if sweep["pin"].size != int(round(2 * SWEEP / 0.005)) + 1:
+        raise FitError(f"the DC sweep holds {sweep['pin'].size} points")
+    return sweep
+
+
+def gradient_lines(env, hold):
+    """Tap 0's gradient multiplier and integrator from the bias block, driven through the
+    output resistances of the error core and the delay cells. With hold the weights are held at
+    the weight common mode by sources whose currents are the integrator's output; without it the
+    integrator integrates from its preset after release."""
+    vdd, vdig = env["vdd"], env["vdig"]
+    lines = [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f"vsup vdd 0 {vdd}",
+        f"vdigsup vdig 0 {vdig}",
+        "iiref iref 0 100u",
+        "iitune itune 0 200u",
+        "xbias iref itune nb pb ntune wcm vdd 0 aegeq_bias",
+        f"rep es_p e_p {ERROR_R}",
+        f"ren es_n e_n {ERROR_R}",
+        f"rrp rs_p r_p {SOURCE_R}",
+        f"rrn rs_n r_n {SOURCE_R}",
+        f"rxp rxs_p rx_p {SOURCE_R}",
+        f"rxn rxs_n rx_n {SOURCE_R}",
+        "xgrad e_p e_n r_p r_n rx_p rx_n g_p g_n nb pb vdd 0 aegeq_gradmul",
+    ]
+    if hold:
+        lines += ["xint g_p g_n w_p w_n wcm wcm 0 0 wcm nb pb vdd vdig 0 aegeq_integ",
+                  "bwp wps 0 v = v(wcm) + v(wd) / 2", "bwn wns 0 v = v(wcm) - v(wd) / 2",
+                  "vwp w_p wps 0", "vwn w_n wns 0"]
+    else:
+        lines += ["xint g_p g_n w_p w_n wcm wcm en1 en2 wcm nb pb vdd vdig 0 aegeq_integ",
+                  "rdrv1 en1s en1 1k", "rdrv2 en2s en2 1k"]
+    return lines
+
+
+def gradient_dc(env, levels, name="gradient_dc"):
+    """Gradient and integrator current at DC over e, the regressor and the held weight.
+
+    One sweep walks every point from the last, as the weight map does.
+    """
+    e_cm, x_cm, e_span, r_span = levels
+    points = [(0.0, 0.0, 0.0, 0.0)]
+    points += [(e_span * k / 5, r_span, 0.0, 0.0) for k in range(-5, 6)]
+    points += [(e_span, r_span * k / 5, 0.0, 0.0) for k in range(-5, 6)]
+    points += [(e_span, 0.0, r_span * k / 5, 0.0) for k in range(-5, 6)]
+    points += [(0.0, 0.0, 0.0, 0.3 * k / 2) for k in range(-2, 3)]
+
+    def pwl(column):
+        return "pwl(v(s), " + ", ".join(f"{index},{point[column]:.6f}" for index, point in enumerate(points)) + ")"
+
+    lines = gradient_lines(env, hold=True) + [
+        "vs s 0 0", f"bed ed 0 v = {pwl(0)}", f"brd rd 0 v = {pwl(1)}", f"bxd xd 0 v = {pwl(2)}",
+        f"bwd wd 0 v = {pwl(3)}",
+        f"bep es_p 0 v = {e_cm:.6f} + v(ed) / 2", f"ben es_n 0 v = {e_cm:.6f} - v(ed) / 2",
+        f"brp rs_p 0 v = {x_cm:.6f} + v(rd) / 2", f"brn rs_n 0 v = {x_cm:.6f} - v(rd) / 2",
+        f"bxp rxs_p 0 v = {x_cm:.6f} + v(xd) / 2", f"bxn rxs_n 0 v = {x_cm:.6f} - v(xd) / 2"]
+    control = [lane.SHUNT, f"dc vs 0 {len(points) - 1} 1", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name} v(e_p)-v(e_n) v(xgrad.a_p)-v(xgrad.a_n) v(g_p)-v(g_n) v(wd) "
+               "i(vwp)-i(vwn) v(r_p)-v(r_n) v(rx_p)-v(rx_n)"]
+    lane.run_deck(env, name, lines, control)
+    _, error, quad, gradient, weight, current, own, other = checked("gradient DC", read_columns,
+                                                                    env["folder"] / name, 8)
+    if error.size != len(points):
+        raise FitError(f"the gradient sweep holds {error.size} points, not {len(points)}")
+    # A holding source's current is the OTA's output current into its weight node
+    return {"e": error, "q": quad / 2, "g": gradient, "w": weight, "i": current / 2, "own": own / 2,
+            "other": other / 2}
+
+
+def gradient_tran(env, levels, name="gradient_tran"):
+    """Integrator released from its preset with e stepping through PRBS7 levels and the regressor
+    held at its full span."""
+    e_cm, x_cm, e_span, r_span = levels
+    data = prbs7(GRAD_SYMBOLS, state=0x35)
+    points = ["+ 0 0"]
+    for index, symbol in enumerate(data):
+        level = 0.5 * e_span * symbol * (1 + 0.5 * (index % 3 == 0))
+        boundary = GRAD_RELEASE + index * lane.T
+        points.append(f"+ {boundary + GRAD_EDGE:.6e} {level:.6e}")
+        points.append(f"+ {boundary + lane.T:.6e} {level:.6e}")
+    stop = GRAD_RELEASE + GRAD_SYMBOLS * lane.T
+    vdig = env["vdig"]
+    lines = gradient_lines(env, hold=False) + [
+        "ved ed 0 pwl(", *points, "+ )",
+        f"bep es_p 0 v = {e_cm:.6f} + v(ed) / 2", f"ben es_n 0 v = {e_cm:.6f} - v(ed) / 2",
+        f"vrp rs_p 0 {x_cm + r_span / 2:.6f}", f"vrn rs_n 0 {x_cm - r_span / 2:.6f}",
+        f"vxp rxs_p 0 {x_cm:.6f}", f"vxn rxs_n 0 {x_cm:.6f}",
+        f"ven1 en1s 0 pwl(0 {vdig} {GRAD_RELEASE:.4e} {vdig} {GRAD_RELEASE + 50e-12:.4e} 0)",
+        f"ven2 en2s 0 pwl(0 {vdig} {GRAD_RELEASE + lane.CLOCK:.4e} {vdig} {GRAD_RELEASE + lane.CLOCK + 50e-12:.4e} 0)"]
+    control = [lane.SHUNT, lane.KLU, f"tran {lane.STEP:.3e} {stop:.4e} 0 {lane.STEP:.3e}",
+               "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name} v(e_p)-v(e_n) v(g_p)-v(g_n) v(w_p)-v(w_n)"]
+    lane.run_deck(env, name, lines, control)
+    time_points, error, gradient, weight = checked("gradient transient", read_columns, env["folder"] / name, 4)
+    return {"t": time_points, "e": error, "g": gradient, "w": weight}
+
+
+# FITS
+
+def weight_polynomial(table, scale):
+    """Cubic h(w) through a weight map, h divided by scale (the gain ahead of the tap's input)."""
+    coefficients = np.polyfit(table[:, 0], table[:, 1] / scale, 3)
+    residual = np.max(np.abs(np.polyval(coefficients, table[:, 0]) - table[:, 1] / scale))
+    span = np.ptp(table[:, 1] / scale)
+    if not residual < 0.05 * span:
+        raise FitError(f"the weight map leaves {100 * residual / span:.1f}% of its span against a cubic")
+    return [float(value) for value in coefficients[::-1]]
+
+
+def limit_fit(x, y, slope):
+    """L of y = slope L tanh(x / L), by a search over L; returns (L, residual as a share of y's span)."""
+    best = None
+    for limit in np.geomspace(0.02, 20, 400):
+        residual = float(np.sqrt(np.mean((y - slope * limit * np.tanh(x / limit)) ** 2)))
+        if best is None or residual < best[1]:
+            best = (float(limit), residual)
+    if best[0] in (0.02, 20.0):
+        raise FitError("a compression limit ends at the edge of its range")
+    return best[0], best[1] / float(np.ptp(y))
+
+
+def product_fit(error, quad, gradient):
+    """gradient = k Le tanh(e / Le) Lq tanh(q / Lq) + c, by a grid of both limits."""
+    best = None
+    spans = (float(np.max(np.abs(error))), float(np.max(np.abs(quad))))
+    for error_limit in np.geomspace(0.3 * spans[0], 30 * spans[0], 60):
+        for quad_limit in np.geomspace(0.3 * spans[1], 30 * spans[1], 60):
+            column = error_limit * np.tanh(error / error_limit) * quad_limit * np.tanh(quad / quad_limit)
+            basis = np.stack([column, np.ones_like(column)], axis=1)
+            coefficients, *_ = np.linalg.lstsq(basis, gradient, rcond=None)
+            residual = float(np.sqrt(np.mean((basis @ coefficients - gradient) ** 2)))
+            if best is None or residual < best[0]:
+                best = (residual, float(error_limit), float(quad_limit), float(coefficients[0]), float(coefficients[1]))
+    residual, error_limit, quad_limit, gain, offset = best
+    share = residual / float(np.ptp(gradient))
+    if share > 0.05:
+        raise FitError(f"the gradient product leaves {100 * share:.1f}% of its span")
+    return {"error_limit": error_limit, "quad_limit": quad_limit, "gain": gain, "offset": offset, "residual": share}
+
+
+def fit_blocks(open_wave, sweep, grad_dc, grad_tran, maps):
+    """Every model parameter from the block simulations; any fit that fails raises FitError."""
+    params = {}
+    residual = lane.FIT_RESIDUAL
+    window = open_wave["t"] >= OPEN_SKIP
+    run = {key: value[window] for key, value in open_wave.items()}
+
+    # DC GAINS
+    small = np.abs(sweep["pin"]) <= 0.02
+    gain_in = line_fit(sweep["pin"][small], sweep["x0"][small])[0]
+    gains = [line_fit(sweep[a][small], sweep[b][small])[0] for a, b in (("x0", "x1"), ("x1", "x2"), ("x2", "x3"))]
+    if gain_in <= 0 or min(gains) <= 0:
+        raise FitError("a DC gain of the line is not positive")
+
+    # INPUT AND DELAY LINE
+    # Gains at the operating amplitude, as fitted on the transient
+    fit = checked("input", fit_delay, run["t"], run["pin"], run["x0"], max_residual=residual)
+    params["input"] = {"gain": fit.g, "taus": poles(fit.td, fit.tau), "group_delay": fit.group_delay, "dc_gain": gain_in}
+    for name, (a, b), gain in zip(("cell_a", "cell_b", "cell_c"), (("x0", "x1"), ("x1", "x2"), ("x2", "x3")), gains):
+        fit = checked(name, fit_delay, run["t"], run[a], run[b], max_residual=residual)
+        params[name] = {"gain": fit.g, "taus": poles(fit.td, fit.tau), "group_delay": fit.group_delay,
+                        "dc_gain": gain}
+
+    # TAPS AND ADDER
+    slope = line_fit(sweep["x0"][small], sweep["y"][small])[0]
+    core = np.abs(sweep["x0"]) <= 1.5 * lane.A * gain_in
+    limit, share = limit_fit(sweep["x0"][core], sweep["y"][core] - np.interp(0, sweep["x0"], sweep["y"]), slope)
+    params["tap_limit"] = limit
+    params["tap0"] = weight_polynomial(maps[0], gain_in)
+    params["tap1"] = weight_polynomial(maps[1], gain_in * gains[0])
+    params["tap_scale"] = [gain_in, gain_in * gains[0]]
+    fit = checked("forward", fit_delay, run["t"], run["x0"], run["y"], max_residual=residual)
+    params["adder"] = {"taus": poles(fit.td, fit.tau), "group_delay": fit.group_delay}
+    params["tap_offset"] = float(np.interp(0, sweep["pin"], sweep["y"]))
+
+    # ERROR CORE
+    span = np.abs(sweep["y"]) <= ERROR_SPAN * lane.A
+    basis = np.stack([sweep["y"][span], -sweep["y"][span] ** 3, np.ones(np.count_nonzero(span))], axis=1)
+    (a, b, c), *_ = np.linalg.lstsq(basis, sweep["e"][span], rcond=None)
+    left = float(np.sqrt(np.mean((basis @ np.array([a, b, c]) - sweep["e"][span]) ** 2)))
+    if not (a > 0 and b > 0) or left > 0.1 * np.ptp(sweep["e"][span]):
+        raise FitError(f"the error core's cubic fit gives a = {a}, b = {b}, residual {left}")
+    timing = checked("error core", fit_error_timing, run["t"], run["y"], run["e"], max_residual=residual)
+    (linear, cubic), tau = shared_poles([timing.t1, timing.t2], timing.tau)
+    params["error"] = {"a": float(a), "b": float(b), "c": float(c), "amplitude": float(np.sqrt(a / b)),
+                       "lin": linear, "cub": cubic, "tau": tau, "t1": timing.t1, "t2": timing.t2,
+                       "timing_tau": timing.tau}
+
+    # REGRESSOR NETWORKS
+    # The two branches meet at the quad, so both inputs share one delay and pole. Their gains come
+    # from the gradient deck, where the two inputs move apart; in the lane x3 follows x2 and a
+    # free fit of both trades one branch's gain against its delay.
+    basis = np.stack([grad_dc["own"], grad_dc["other"], np.ones_like(grad_dc["own"])], axis=1)
+    (own_gain, other_gain, _), *_ = np.linalg.lstsq(basis, grad_dc["q"], rcond=None)
+    if not own_gain > 0 > other_gain:
+        raise FitError(f"regressor network gains {own_gain:.3f} and {other_gain:.3f} have the wrong signs")
+    for tap, (own, other) in enumerate((("x2", "x3"), ("x3", "x2"))):
+        mix = own_gain * run[own] + other_gain * run[other]
+        fit = checked(f"regressor {tap}", fit_delay, run["t"], mix, run[f"q{tap}"], max_residual=residual)
+        (chain,), tau = shared_poles([fit.td], fit.tau)
+        params[f"regressor{tap}"] = {"own_gain": own_gain * fit.g, "other_gain": other_gain * fit.g,
+                                     "own": chain, "tau": tau, "offset": fit.c,
+                                     "group_delay": fit.group_delay, "fit_gain": fit.g, "residual": fit.residual}
+        params[f"regressor{tap}"]["other"] = params[f"regressor{tap}"]["own"]
+
+    # GRADIENT MULTIPLIER AND INTEGRATOR
+    product = product_fit(grad_dc["e"], grad_dc["q"], grad_dc["g"])
+    rest = grad_dc["w"] == 0
+    basis = np.stack([grad_dc["g"][rest], np.ones(np.count_nonzero(rest))], axis=1)
+    (transconductance, current0), *_ = np.linalg.lstsq(basis, grad_dc["i"][rest], rcond=None)
+    weights = grad_dc["w"] != 0
+    weights[0] = True
+    leak_slope = line_fit(grad_dc["w"][weights], grad_dc["i"][weights] - transconductance * grad_dc["g"][weights])[0]
+    tran = grad_tran["t"] >= GRAD_FIT_START
+    node = checked("gradient node", fit_delay, grad_tran["t"][tran], grad_tran["e"][tran], grad_tran["g"][tran],
+                   max_residual=residual)
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(grad_tran["t"]) * (grad_tran["g"][1:] + grad_tran["g"][:-1]) / 2)])
+    ota = checked("integrator", fit_delay, grad_tran["t"][tran], integral[tran], grad_tran["w"][tran],
+                  max_residual=residual)
+    if not (ota.g > 0 and transconductance > 0):
+        raise FitError(f"the integrator's rate ({ota.g:.3e}/s) or transconductance is not positive")
+    capacitance = transconductance / ota.g
+    (chain,), node_tau = shared_poles([node.td], node.tau)
+    params["gradient"] = {**product, "error_delays": chain, "node_tau": node_tau, "node_delay": node.group_delay}
+    params["integrator"] = {"rate": ota.g, "lag": poles(ota.td, ota.tau, count=1),
+                            "offset": current0 / transconductance, "leak": max(-leak_slope / capacitance, 0.0),
+                            "leak_slope": leak_slope, "capacitance": capacitance}
+    return params
+
+
+def fit_all(env, itune, wcm, maps, pool=None):
+    """The block simulations, side by side when a pool is given, then the fits."""
+    sweep = dc_sweep(env, itune, wcm, maps)
+    levels = gradient_levels(sweep)
+    jobs = [(open_loop, (env, itune, wcm, maps)), (gradient_dc, (env, levels)), (gradient_tran, (env, levels))]
+    if pool is None:
+        results = [job(*args) for job, args in jobs]
+    else:
+        results = [future.result() for future in [pool.submit(job, *args) for job, args in jobs]]
+    (open_wave, _), grad_dc, grad_tran = results
+    return fit_blocks(open_wave, sweep, grad_dc, grad_tran, maps)
+
+
+def gradient_levels(sweep):
+    """Common modes and spans of e and of the regressor drive that the lane gives at 1.3 A."""
+    inside = np.abs(sweep["y"]) <= 1.3 * lane.A
+    e_span = float(np.max(np.abs(sweep["e"][inside] - np.interp(0, sweep["y"], sweep["e"]))))
+    r_span = 2 * float(np.max(np.abs(sweep["x2"][inside])))
+    middle = int(np.argmin(np.abs(sweep["pin"])))
+    return float(sweep["e_cm"][middle]), float(sweep["x_cm"][middle]), e_span, r_span

@@ -1,0 +1,83 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import fit  # noqa: E402
+import lane_model  # noqa: E402
+
+
+def test_poles_keep_the_group_delay():
+    chain = fit.poles(30e-12, 12e-12)
+    assert len(chain) == fit.DELAY_POLES + 1
+    assert sum(chain) == pytest.approx(42e-12)
+    assert chain[-1] == pytest.approx(12e-12)
+
+
+def test_negative_delay_folds_into_the_pole():
+    assert fit.poles(-5e-12, 20e-12) == pytest.approx([0, 0, 0, 15e-12])
+    with pytest.raises(fit.FitError):
+        fit.poles(-25e-12, 20e-12)
+    with pytest.raises(fit.FitError):
+        fit.poles(np.nan, 20e-12)
+
+
+def test_shared_poles_move_an_early_path_into_every_chain():
+    (first, second), tau = fit.shared_poles([-4e-12, 20e-12], 30e-12)
+    assert sum(first) + tau == pytest.approx(26e-12)
+    assert sum(second) + tau == pytest.approx(50e-12)
+    with pytest.raises(fit.FitError):
+        fit.shared_poles([-40e-12, 0.0], 30e-12)
+
+
+def test_weight_polynomial_recovers_a_cubic_and_its_scale():
+    weight = np.linspace(-0.45, 0.45, 9)
+    table = np.stack([weight, 2.0 * (0.05 + 8 * weight - 15 * weight**3)], axis=1)
+    coefficients = fit.weight_polynomial(table, 2.0)
+    assert coefficients == pytest.approx([0.05, 8, 0, -15], abs=1e-9)
+    flipped = fit.weight_polynomial(table[::-1] * [1, -1], 2.0)
+    assert flipped[1] == pytest.approx(-8)
+
+
+def test_weight_polynomial_refuses_a_step():
+    weight = np.linspace(-0.45, 0.45, 9)
+    table = np.stack([weight, np.where(weight > 0, 1.0, -1.0)], axis=1)
+    with pytest.raises(fit.FitError):
+        fit.weight_polynomial(table, 1.0)
+
+
+def test_limit_fit_finds_the_compression():
+    x = np.linspace(-0.15, 0.15, 61)
+    limit, share = fit.limit_fit(x, 0.9 * 0.2 * np.tanh(x / 0.2), 0.9)
+    assert limit == pytest.approx(0.2, rel=0.02)
+    assert share < 1e-3
+    doubled, _ = fit.limit_fit(x, 0.9 * 0.4 * np.tanh(x / 0.4), 0.9)
+    assert doubled == pytest.approx(0.4, rel=0.02)
+
+
+def test_product_fit_recovers_gain_sign_and_offset():
+    error = np.concatenate([np.linspace(-0.15, 0.15, 11), np.full(11, 0.15)])
+    quad = np.concatenate([np.full(11, 0.016), np.linspace(-0.016, 0.016, 11)])
+    gradient = 22 * 0.3 * np.tanh(error / 0.3) * quad + 1e-4
+    found = fit.product_fit(error, quad, gradient)
+    assert found["gain"] * found["quad_limit"] * np.tanh(0.016 / found["quad_limit"]) / 0.016 == pytest.approx(22, rel=0.02)
+    assert found["error_limit"] == pytest.approx(0.3, rel=0.05)
+    assert found["offset"] == pytest.approx(1e-4, abs=2e-5)
+    assert fit.product_fit(error, quad, -gradient)["gain"] < 0
+
+
+def test_product_fit_refuses_an_unrelated_gradient():
+    error = np.linspace(-0.15, 0.15, 22)
+    quad = np.full(22, 0.016)
+    with pytest.raises(fit.FitError):
+        fit.product_fit(error, quad, np.random.default_rng(3).normal(size=22))
+
+
+def test_weight_h_uses_the_tap_scale():
+    params = {"tap0": [0.0, 8.0, 0.0, -15.0], "tap1": [0.0, 8.0, 0.0, -15.0], "tap_scale": [1.2, 0.6]}
+    assert lane_model.weight_h(params, 0, 0.1) == pytest.approx(1.2 * (0.8 - 0.015))
+    assert lane_model.weight_h(params, 1, -0.1) == pytest.approx(-0.6 * (0.8 - 0.015))
