@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 from measure.evm import best_phase, evm, prbs7, with_noise  # noqa: E402
 from measure.skew import fit_delay, fit_error_timing  # noqa: E402
 from measure.transfer import line_fit, read_columns  # noqa: E402
@@ -450,6 +451,8 @@ def compile_ctrl(env):
 
 
 def main():
+    import fit as model_fit
+    import lane_model
     env = environment()
     compile_ctrl(env)
     itune = trim(env)
@@ -459,12 +462,17 @@ def main():
     prerun_symbols = PRERUN_PERIODS * PERIOD
     data = prbs7(int(round(LATEST_START / T)) + prerun_symbols + MARGIN + 1)
 
-    # PRE-RUN
+    # PRE-RUN, WITH THE MODEL'S BLOCK FITS BESIDE IT
     # It only finds the converged weights, so it starts at h0 = 1; h1 still finds its own value.
     # The weights jitter with the PRBS7 period, so they are averaged over whole periods.
     start_weights = [to_weight(maps[0], 1.0), to_weight(maps[1], 0.0)]
-    _, pre = transient(env, "prerun", itune, presets(wcm, start_weights), data,
-                       LATEST_START + (prerun_symbols + MARGIN) * T, monitor=False)
+    with ThreadPoolExecutor(max_workers=1) as single, ThreadPoolExecutor(max_workers=2) as pair:
+        prerunning = single.submit(transient, env, "prerun", itune, presets(wcm, start_weights), data,
+                                   LATEST_START + (prerun_symbols + MARGIN) * T, monitor=False)
+        fitting = dict(env, cpu=0.0, lock=threading.Lock())
+        params = model_fit.fit_all(fitting, itune, wcm, maps, pair)
+        _, pre = prerunning.result()
+    env["cpu"] += fitting["cpu"]
     start = symbol_start(pre, env["vdig"])
     sent = data[int(round(start / T)):]
     periods = []
@@ -497,6 +505,26 @@ def main():
     path, skews, residual = timing(run, start, maps)
     power = env["vdd"] * echoed(text, "ivdd_a") + env["vdig"] * echoed(text, "ivdig_a")
 
+    # MODEL ON THE SAME STIMULUS AND PRESETS
+    # Its preset opens with the transistors' switches; its phase comes from its own pre-run.
+    lane_model.compile_model(env["folder"])
+    opened = release_time(pre, env["vdig"]) + RELEASE_DELAY
+    model_cpu = [0.0]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        model_pre = pool.submit(lane_model.run, env["folder"], "model_prerun", params, start_weights, data,
+                                LATEST_START + (prerun_symbols + MARGIN) * T, opened, cpu=model_cpu)
+        model_evm_run = pool.submit(lane_model.run, env["folder"], "model_evmrun", params, half, data,
+                                    LATEST_START + (SYMBOLS + MARGIN) * T, opened, cpu=model_cpu)
+        model_pre, model_evm_run = model_pre.result(), model_evm_run.result()
+    env["cpu"] += model_cpu[0]
+    model_phase, model_lag, _ = best_phase(model_pre["t"], model_pre["y"], sent, start, T, A,
+                                           prerun_symbols - PERIOD + 1, prerun_symbols)
+    model_h = lane_model.converged_h(params, model_pre, start, prerun_symbols - PERIOD + 1, prerun_symbols)
+    model_raw = evm(model_evm_run["t"], model_evm_run["y"], sent, start, T, model_phase, A, SYMBOLS - 99, SYMBOLS,
+                    model_lag)
+    # The model is silent, so it takes the transistors' .noise estimate in quadrature as the lane's EVM does
+    model_evm = with_noise(model_raw, noise_rms, A)
+
     print(f"itune_ua = {itune * 1e6:.2f}")
     print(f"wcm_v = {wcm:.4f}")
     print(f"h0 = {h0:.4f}")
@@ -523,6 +551,12 @@ def main():
     print(f"vce_min_v = {echoed(text, 'vce_lo_v'):.4f}")
     print(f"vcb_min_v = {echoed(text, 'vcb_lo_v'):.4f}")
     print(f"power_mw = {power * 1e3:.2f}")
+    print(f"model_evm_raw_pct = {100 * model_raw:.3f}")
+    print(f"model_evm_pct = {100 * model_evm:.3f}")
+    print(f"model_gap_pts = {100 * abs(model_evm - with_noise(raw_evm, noise_rms, A)):.3f}")
+    print(f"model_h1_over_h0 = {model_h[1] / model_h[0]:.4f}")
+    print(f"model_fit_cpu_s = {fitting['cpu']:.1f}")
+    print(f"model_run_cpu_s = {model_cpu[0]:.1f}")
     print(f"cpu_s = {env['cpu']:.1f}")
     np.savez(env["folder"] / "lane_waves.npz", t=run["t"], y=run["y"], w0=run["w0"], w1=run["w1"], sent=sent,
              start=start, period=T, phase=phase, lag=lag, pre_w0=pre["w0"], pre_w1=pre["w1"], pre_t=pre["t"],
