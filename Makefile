@@ -2,8 +2,10 @@ CONFIG := signoff/aegeq.toml
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 LANE_OUT := build/lane
+MODEL_OUT := build/model
+MODEL_TT := build/model_tt/spec/model/tt
 
-.PHONY: all test check signoff lane ctrl tapmul layout clean
+.PHONY: all test check signoff lane ctrl tapmul layout clean model-converge model-echo model-amplitude
 
 all: test
 
@@ -35,6 +37,22 @@ lane:
 
 tapmul:
 	signoff sim $(CONFIG) tapmul --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/tapmul
+
+# MODEL RECORDS TOO LONG FOR CI
+# Each writes a small text table to $(MODEL_OUT); the sweeps reuse the parameters fitted at tt.
+model-converge:
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(MODEL_OUT)/corners
+	$(PYTHON) model/records.py converge $(MODEL_OUT)/corners/spec/model $(MODEL_OUT)
+	$(PYTHON) scripts/plot_model.py $(MODEL_OUT)/corners/spec/model/tt $(MODEL_OUT)
+
+$(MODEL_TT)/model_params.json:
+	signoff sim $(CONFIG) model --corner tt --out build/model_tt
+
+model-echo: $(MODEL_TT)/model_params.json
+	$(PYTHON) model/records.py echo $(MODEL_TT) $(MODEL_OUT)
+
+model-amplitude: $(MODEL_TT)/model_params.json
+	$(PYTHON) model/records.py amplitude $(MODEL_TT) $(MODEL_OUT)
 
 # DRAWN CORE
 # Magic stops without an error status when the script fails, so the last GDS it writes is checked.

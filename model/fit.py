@@ -196,9 +196,9 @@ def gradient_tran(env, levels, name="gradient_tran"):
         f"vxp rxs_p 0 {x_cm:.6f}", f"vxn rxs_n 0 {x_cm:.6f}",
         f"ven1 en1s 0 pwl(0 {vdig} {GRAD_RELEASE:.4e} {vdig} {GRAD_RELEASE + 50e-12:.4e} 0)",
         f"ven2 en2s 0 pwl(0 {vdig} {GRAD_RELEASE + lane.CLOCK:.4e} {vdig} {GRAD_RELEASE + lane.CLOCK + 50e-12:.4e} 0)"]
-    control = [lane.SHUNT, lane.KLU, f"tran {lane.STEP:.3e} {stop:.4e} 0 {lane.STEP:.3e}",
-               "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {name} v(e_p)-v(e_n) v(g_p)-v(g_n) v(w_p)-v(w_n)"]
+    # Without KLU, which lost this deck's operating point at ss_hot
+    control = [lane.SHUNT, f"tran {lane.STEP:.3e} {stop:.4e} 0 {lane.STEP:.3e}", "set wr_singlescale",
+               "set wr_vecnames", f"wrdata {name} v(e_p)-v(e_n) v(g_p)-v(g_n) v(w_p)-v(w_n)"]
     lane.run_deck(env, name, lines, control)
     time_points, error, gradient, weight = checked("gradient transient", read_columns, env["folder"] / name, 4)
     return {"t": time_points, "e": error, "g": gradient, "w": weight}
@@ -264,7 +264,8 @@ def fit_blocks(open_wave, sweep, grad_dc, grad_tran, maps):
     # INPUT AND DELAY LINE
     # Gains at the operating amplitude, as fitted on the transient
     fit = checked("input", fit_delay, run["t"], run["pin"], run["x0"], max_residual=residual)
-    params["input"] = {"gain": fit.g, "taus": poles(fit.td, fit.tau), "group_delay": fit.group_delay, "dc_gain": gain_in}
+    params["input"] = {"gain": fit.g, "taus": poles(fit.td, fit.tau), "group_delay": fit.group_delay,
+                       "dc_gain": gain_in}
     for name, (a, b), gain in zip(("cell_a", "cell_b", "cell_c"), (("x0", "x1"), ("x1", "x2"), ("x2", "x3")), gains):
         fit = checked(name, fit_delay, run["t"], run[a], run[b], max_residual=residual)
         params[name] = {"gain": fit.g, "taus": poles(fit.td, fit.tau), "group_delay": fit.group_delay,
@@ -323,7 +324,8 @@ def fit_blocks(open_wave, sweep, grad_dc, grad_tran, maps):
     tran = grad_tran["t"] >= GRAD_FIT_START
     node = checked("gradient node", fit_delay, grad_tran["t"][tran], grad_tran["e"][tran], grad_tran["g"][tran],
                    max_residual=residual)
-    integral = np.concatenate([[0.0], np.cumsum(np.diff(grad_tran["t"]) * (grad_tran["g"][1:] + grad_tran["g"][:-1]) / 2)])
+    step = np.diff(grad_tran["t"])
+    integral = np.concatenate([[0.0], np.cumsum(step * (grad_tran["g"][1:] + grad_tran["g"][:-1]) / 2)])
     ota = checked("integrator", fit_delay, grad_tran["t"][tran], integral[tran], grad_tran["w"][tran],
                   max_residual=residual)
     if not (ota.g > 0 and transconductance > 0):

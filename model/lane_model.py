@@ -55,8 +55,8 @@ def model_lines(params, weights, release):
     for tap in (0, 1):
         coefficients = params[f"tap{tap}"]
         offset = params["tap_offset"] if tap == 0 else 0.0
-        lines.append(f".model m_tap{tap} aegeq_tap " + " ".join(f"h{k}={value:.6e}" for k, value in enumerate(coefficients))
-                     + f" limit={params['tap_limit']:.6e} offset={offset:.6e}")
+        polynomial = " ".join(f"h{k}={value:.6e}" for k, value in enumerate(coefficients))
+        lines.append(f".model m_tap{tap} aegeq_tap {polynomial} limit={params['tap_limit']:.6e} offset={offset:.6e}")
     lines += [
         ".model m_adder aegeq_adder " + taus(params["adder"]["taus"], four),
         f".model m_error aegeq_errcore a={error['a']:.6e} b={error['b']:.6e} c={error['c']:.6e} "
@@ -114,8 +114,8 @@ def run(folder, name, params, weights, data, stop, release, channel=(1.0, lane.E
     if not (folder / OSDI).exists():
         raise ModelError(f"{OSDI} is not built in {folder}")
     lines = [f".param hlevel = {HLEVEL}"] + channel_lines(data, channel) + model_lines(params, weights, release)
-    control = [f"pre_osdi {OSDI}", "save y w0 w1 x0 e", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}", "set wr_singlescale",
-               "set wr_vecnames", f"wrdata {name}_wave v(y) v(w0) v(w1) v(x0) v(e)"]
+    control = [f"pre_osdi {OSDI}", "save y w0 w1 x0 e", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_wave v(y) v(w0) v(w1) v(x0) v(e)"]
     _, spent = ngspice_run.run(folder, f"aegeq lane model, {name}", lines, control)
     if cpu is not None:
         cpu[0] += spent

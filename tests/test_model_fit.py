@@ -64,7 +64,8 @@ def test_product_fit_recovers_gain_sign_and_offset():
     quad = np.concatenate([np.full(11, 0.016), np.linspace(-0.016, 0.016, 11)])
     gradient = 22 * 0.3 * np.tanh(error / 0.3) * quad + 1e-4
     found = fit.product_fit(error, quad, gradient)
-    assert found["gain"] * found["quad_limit"] * np.tanh(0.016 / found["quad_limit"]) / 0.016 == pytest.approx(22, rel=0.02)
+    slope = found["gain"] * found["quad_limit"] * np.tanh(0.016 / found["quad_limit"]) / 0.016
+    assert slope == pytest.approx(22, rel=0.02)
     assert found["error_limit"] == pytest.approx(0.3, rel=0.05)
     assert found["offset"] == pytest.approx(1e-4, abs=2e-5)
     assert fit.product_fit(error, quad, -gradient)["gain"] < 0
