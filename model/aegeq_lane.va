@@ -1,5 +1,3 @@
-// Behavioural blocks of the aegeq lane, one module a block, in single-ended volts.
-
 `include "disciplines.vams"
 
 // A pole is a node with a unit conductance to its drive and a capacitance tau. Delays are chains
@@ -89,7 +87,9 @@ module aegeq_adder(a, b, y);
 endmodule
 
 // ERROR CORE
-// e = P[a y(t - t1) - b y(t - t2)^3] + c, so its own amplitude is sqrt(a / b).
+// e = P[a y(t - t1) - b y(t - t2)^3] + c, so its own amplitude is sqrt(a / b). Data, x_eq and the
+// regressors are single-ended voltages, while e, the gradients and the weights are differential,
+// as the lane bench reads them.
 module aegeq_errcore(y, e);
     input y;
     output e;

@@ -76,7 +76,8 @@ def open_loop(env, itune, wcm, maps, name="open"):
                f"v({lane.REGRESSORS[0]})-v({lane.REGRESSORS[1]})", f"v({lane.REGRESSORS[2]})-v({lane.REGRESSORS[3]})"]
     save = ["in_p", "in_n", "out_p", "out_n", "xl.x0_p", "xl.x0_n", "xl.x1_p", "xl.x1_n", "xl.x2_p", "xl.x2_n",
             "xl.x3_p", "xl.x3_n", "xl.e_p", "xl.e_n", *lane.REGRESSORS]
-    control = [lane.SHUNT, lane.KLU, f"save {' '.join(save)}", f"tran {lane.STEP:.3e} {stop:.4e} 0 {lane.STEP:.3e}",
+    # Without KLU, which lost this deck's operating point at ff_cold
+    control = [lane.SHUNT, f"save {' '.join(save)}", f"tran {lane.STEP:.3e} {stop:.4e} 0 {lane.STEP:.3e}",
                "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_wave {' '.join(vectors)}"]
     lane.run_deck(env, name, lines, control)
     columns = checked("open-loop record", read_columns, env["folder"] / f"{name}_wave", 10)
@@ -110,7 +111,7 @@ def dc_sweep(env, itune, wcm, maps, name="sweep"):
     return sweep
 
 
-def gradient_lines(env, hold):
+def gradient_lines(env, hold, x_cm):
     """Tap 0's gradient multiplier and integrator from the bias block, driven through the
     output resistances of the error core and the delay cells. With hold the weights are held at
     the weight common mode by sources whose currents are the integrator's output; without it the
@@ -131,6 +132,15 @@ def gradient_lines(env, hold):
         f"rxp rxs_p rx_p {SOURCE_R}",
         f"rxn rxs_n rx_n {SOURCE_R}",
         "xgrad e_p e_n r_p r_n rx_p rx_n g_p g_n nb pb vdd 0 aegeq_gradmul",
+        "",
+        "* WEIGHT LOAD: A TAP MULTIPLIER'S WEIGHT PAIR, DATA AT REST",
+        "* Its gates are most of the weight node's capacitance.",
+        f"vtx tx_s 0 {x_cm:.6f}",
+        f"rtxp tx_s tx_p {SOURCE_R}",
+        f"rtxn tx_s tx_n {SOURCE_R}",
+        "xtap tx_p tx_n w_p w_n to_p to_n nb pb vdd 0 aegeq_tapmul",
+        "rtop vdd to_p 200",
+        "rton vdd to_n 200",
     ]
     if hold:
         lines += ["xint g_p g_n w_p w_n wcm wcm 0 0 wcm nb pb vdd vdig 0 aegeq_integ",
@@ -157,7 +167,7 @@ def gradient_dc(env, levels, name="gradient_dc"):
     def pwl(column):
         return "pwl(v(s), " + ", ".join(f"{index},{point[column]:.6f}" for index, point in enumerate(points)) + ")"
 
-    lines = gradient_lines(env, hold=True) + [
+    lines = gradient_lines(env, True, x_cm) + [
         "vs s 0 0", f"bed ed 0 v = {pwl(0)}", f"brd rd 0 v = {pwl(1)}", f"bxd xd 0 v = {pwl(2)}",
         f"bwd wd 0 v = {pwl(3)}",
         f"bep es_p 0 v = {e_cm:.6f} + v(ed) / 2", f"ben es_n 0 v = {e_cm:.6f} - v(ed) / 2",
@@ -189,7 +199,7 @@ def gradient_tran(env, levels, name="gradient_tran"):
         points.append(f"+ {boundary + lane.T:.6e} {level:.6e}")
     stop = GRAD_RELEASE + GRAD_SYMBOLS * lane.T
     vdig = env["vdig"]
-    lines = gradient_lines(env, hold=False) + [
+    lines = gradient_lines(env, False, x_cm) + [
         "ved ed 0 pwl(", *points, "+ )",
         f"bep es_p 0 v = {e_cm:.6f} + v(ed) / 2", f"ben es_n 0 v = {e_cm:.6f} - v(ed) / 2",
         f"vrp rs_p 0 {x_cm + r_span / 2:.6f}", f"vrn rs_n 0 {x_cm - r_span / 2:.6f}",
@@ -247,7 +257,7 @@ def product_fit(error, quad, gradient):
     return {"error_limit": error_limit, "quad_limit": quad_limit, "gain": gain, "offset": offset, "residual": share}
 
 
-def fit_blocks(open_wave, sweep, grad_dc, grad_tran, maps):
+def fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps):
     """Every model parameter from the block simulations; any fit that fails raises FitError."""
     params = {}
     residual = lane.FIT_RESIDUAL
@@ -283,6 +293,16 @@ def fit_blocks(open_wave, sweep, grad_dc, grad_tran, maps):
     params["adder"] = {"taus": poles(fit.td, fit.tau), "group_delay": fit.group_delay}
     params["tap_offset"] = float(np.interp(0, sweep["pin"], sweep["y"]))
 
+    # The DC weight map sets h(w), and the open-loop run sets the gain at the operating amplitude and
+    # rate, which came out 15% under the map's at tt and sets the loop gain.
+    weight = open_weights[0]
+    h_open = sum(value * weight**power for power, value in enumerate(params["tap0"]))
+    compressed = limit * np.tanh(run["x0"] / limit)
+    effective = float(np.dot(compressed, run["x0"]) / np.dot(run["x0"], run["x0"]))
+    params["tap_dynamic"] = fit.g / (h_open * effective)
+    if not 0.5 < params["tap_dynamic"] < 1.5:
+        raise FitError(f"the forward gain is {params['tap_dynamic']:.2f} times the weight map's")
+
     # ERROR CORE
     span = np.abs(sweep["y"]) <= ERROR_SPAN * lane.A
     basis = np.stack([sweep["y"][span], -sweep["y"][span] ** 3, np.ones(np.count_nonzero(span))], axis=1)
@@ -291,8 +311,13 @@ def fit_blocks(open_wave, sweep, grad_dc, grad_tran, maps):
     if not (a > 0 and b > 0) or left > 0.1 * np.ptp(sweep["e"][span]):
         raise FitError(f"the error core's cubic fit gives a = {a}, b = {b}, residual {left}")
     timing = checked("error core", fit_error_timing, run["t"], run["y"], run["e"], max_residual=residual)
+    # The open-loop run barely reaches the cubic, so only its linear gain scales the DC shape
+    dynamic = timing.a / a
+    if not 0.5 < dynamic < 1.5:
+        raise FitError(f"the error core's linear gain in the transient is {dynamic:.2f} times its DC gain")
     (linear, cubic), tau = shared_poles([timing.t1, timing.t2], timing.tau)
     params["error"] = {"a": float(a), "b": float(b), "c": float(c), "amplitude": float(np.sqrt(a / b)),
+                       "dynamic": dynamic,
                        "lin": linear, "cub": cubic, "tau": tau, "t1": timing.t1, "t2": timing.t2,
                        "timing_tau": timing.tau}
 
@@ -348,8 +373,8 @@ def fit_all(env, itune, wcm, maps, pool=None):
         results = [job(*args) for job, args in jobs]
     else:
         results = [future.result() for future in [pool.submit(job, *args) for job, args in jobs]]
-    (open_wave, _), grad_dc, grad_tran = results
-    return fit_blocks(open_wave, sweep, grad_dc, grad_tran, maps)
+    (open_wave, open_weights), grad_dc, grad_tran = results
+    return fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps)
 
 
 def gradient_levels(sweep):

@@ -53,13 +53,14 @@ def model_lines(params, weights, release):
     for cell in ("cell_a", "cell_b", "cell_c"):
         lines.append(f".model m_{cell} aegeq_cell gain={params[cell]['gain']:.6e} " + taus(params[cell]["taus"], four))
     for tap in (0, 1):
-        coefficients = params[f"tap{tap}"]
+        coefficients = [value * params["tap_dynamic"] for value in params[f"tap{tap}"]]
         offset = params["tap_offset"] if tap == 0 else 0.0
         polynomial = " ".join(f"h{k}={value:.6e}" for k, value in enumerate(coefficients))
         lines.append(f".model m_tap{tap} aegeq_tap {polynomial} limit={params['tap_limit']:.6e} offset={offset:.6e}")
     lines += [
         ".model m_adder aegeq_adder " + taus(params["adder"]["taus"], four),
-        f".model m_error aegeq_errcore a={error['a']:.6e} b={error['b']:.6e} c={error['c']:.6e} "
+        f".model m_error aegeq_errcore a={error['a'] * error['dynamic']:.6e} b={error['b'] * error['dynamic']:.6e} "
+        f"c={error['c']:.6e} "
         + taus(error["lin"], ["lin1", "lin2", "lin3"]) + " " + taus(error["cub"], ["cub1", "cub2", "cub3"])
         + f" tau={error['tau']:.6e}",
     ]
