@@ -13,7 +13,7 @@ from measure.evm import prbs7  # noqa: E402
 from measure.skew import fit_delay, fit_error_timing  # noqa: E402
 from measure.transfer import line_fit, read_columns  # noqa: E402
 
-OPEN_SYMBOLS = 80        # open-loop lane transient, PRBS7 through the channel
+OPEN_SYMBOLS = 60        # open-loop lane transient, PRBS7 through the channel
 OPEN_SKIP = 1e-9         # start of the open-loop fits, past the rest before the first symbol
 OPEN_WEIGHTS = (0.5, 0.0)  # h0 = 0.5 keeps e well away from zero, so both of its parts carry signal
 SWEEP = 0.16             # input of the lane's DC sweep, single-ended, at h0 = 1
