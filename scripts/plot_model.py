@@ -37,7 +37,7 @@ def main(run_folder, folder):
     upper.axhline(100 * lane_model.CONVERGED_EVM, color="k", lw=0.6, ls="--")
     upper.set_yscale("log")
     upper.set_ylabel("EVM of the last 100 symbols (%)")
-    upper.set_title("Model from h0 = 0.5, h1 = 0 (model, not transistors)")
+    upper.set_title("Verilog-A lane model from h0 = 0.5, h1 = 0")
     position = (run["t"] - start) / period
     for tap in (0, 1):
         lower.plot(position, lane_model.weight_h(params, tap, run[f"w{tap}"]), lw=0.8, label=f"h{tap}")
