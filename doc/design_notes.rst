@@ -57,6 +57,49 @@ Integrator
   3.9% at ss_hot in the old reading, because the smaller switch settled the preset more slowly
   still, so the switches stay.
 
+Hold
+----
+
+The hold steers the folded cascodes' currents into a dump node near wcm while freeze is high, as
+a charge pump steers its currents, so the weights see only off drains and gates. Each entry
+below was tried at tt in the hold bench with a 30 ns hold unless it names another corner.
+
+- PMOS switches could not pass vcp to the cascode gates. vcp is 0.78 V at tt, and with body
+  effect the switch's VSG sat below its threshold, so the dump gate floated and the output gate
+  took nanoseconds to come back. The bias-side switches are NMOS.
+- Driven straight from freeze and its complement, the dump cascode turned off before the output
+  cascode turned on at release. fold_p jumped 90 to 250 mV and its charge reached w_p. Both gates
+  now follow one latch edge, through an inverter on one path and a matched pass gate on the
+  other, with strong bias switches and weak rail switches, so the incoming cascode conducts
+  before the outgoing one stops.
+- A cross-coupled NOR non-overlap generator overlapped by 340 to 430 ps, and the weight kept
+  about 60% of its rate through the overlap. It was replaced by the scheme above.
+- The entry kick moved the weights' common mode by 20 to 25 mV. The common-mode loop, which still
+  sensed the weights but no longer drove them, swung its trim sinks and moved the dump node by
+  0.4 V. The trim-sink gate is now sampled while frozen. A 10 um sample switch dropped that gate
+  by 50 mV on opening, so it is 2 um, at a cost of 3 to 5 degrees of common-mode margin (ota
+  bench, 52.7 to 58.0 degrees over the corners).
+- Each change puts about 0.15 pC of cascode gate charge onto vcp and vcn, of opposite sign. With
+  1 pF on each line vcp rose 0.12 V and took about 60 ns to recover. Under a full-scale gradient
+  one folding source sits close to triode and the other folding node is starved, so the kick
+  became a rate error of the weight: an exit step of 9% with 1 pF and 1.2% with 4 pF. One 8 pF
+  capacitor between vcp and vcn takes both charges, and the vcp diode runs at 40 uA. An 80 uA
+  diode gained little (2.4 to 2.1% at ss_cold in an earlier bench), so it stays at 40 uA.
+- Cross-coupled switched capacitors that returned the output cascode's drain charge cut the entry
+  step from 1.65% to 0.2% at tt, but their switches loaded the folding nodes and made it -1.3% at
+  the ss corners. Without them the entry step is within 0.4% at every corner.
+- Parking the PMOS cascode gates at a diode below vdd, to cut their accumulation charge, slowed
+  the swing to the rail and made both steps 5 to 28% at ss_cold and tt.
+- A reference ramp started 30 ns after the inputs opened left the starved folding node still
+  settling, which read as an exit step of 2.4% at ss_cold. The bench now opens the inputs 300 ns
+  ahead and reads 0.41%.
+- Read at the half-rate instant or at the control edge, a step is uncertain by the ramp rate times
+  the overlap, about 0.4% of full scale for 10 ps. The bench reads each step against a second,
+  free-running run at the instant where the output and dump PMOS gates cross.
+- The dump cascodes' junctions on the folding nodes lower the OTA's second pole by 7 to 8% (0.62
+  to 0.86 GHz over the corners), one of the loop's lags, and the OTA draws 0.64 mA at tt against
+  0.60 mA before.
+
 Delay cell
 ----------
 
@@ -721,3 +764,40 @@ At ss_hot the lane bench gave vcb_min -0.241 V against -0.281 V before, now in d
 stage, with the input stage at -0.149 V. Its EVM went from 4.40 to 4.49%, h1 / h0 from -0.053
 to -0.046 (a row already missed), settle from 6.2 to 6.6%, the path delay from 171.4 to
 173.3 ps and its power from 75.63 to 75.40 mW.
+
+Behavioural model
+-----------------
+
+- A free fit of both regressor branches in the lane run traded gain against delay, because x3
+  follows x2. For tap 0 it gave 0.50 and -0.16 with 34 and 51 ps, against the network's ratio of
+  0.7. The gains now come from a DC deck in which r and rx move apart (0.584 and -0.409 at tt),
+  and one common delay and pole are fitted in the lane run (45 ps at tt, 0.6% residual).
+- The gradient deck first left the tap multiplier's weight pair off the integrator's output, and
+  the fitted rate was 2.07 per ns at tt, about 2.8 times too high, because those gates are most of
+  the 1.45 pF weight node. At ff_cold the model then ran a limit cycle at the PRBS7 harmonics,
+  with a final EVM of 29%. The deck now loads the integrator with a tap multiplier's weight input
+  (0.737 per ns at tt).
+- The DC weight map lies 15% above the forward gain at the operating amplitude (0.346 against
+  0.405 at tt), and the error core's linear gain in a transient is 0.87 of its DC gain. The tap
+  polynomial and the error core's coefficients are scaled by the transient's linear gains, and
+  the DC shapes and A are kept.
+- Small negative fitted delays (down to -1.3 ps) are moved into the common pole, which keeps each
+  path's group delay.
+- The model does not reproduce the lane's dead echo mode at ss_hot. From the reset preset it ends
+  at h1 / h0 = -0.28 there, where the lane's pre-run ends at -0.05, and at tt it ends the lane's
+  five-period pre-run at -0.19 against the lane's -0.24. Its quad compression, fitted at 0.43 to
+  0.6 V, carries nothing at the operating swing, and it has no input short, so its gain mode
+  starts about 20 symbols earlier after release.
+
+KLU operating points
+--------------------
+
+- After the hold circuit went into the integrator, KLU lost the lane's transient operating point
+  at the half and converged presets at tt (timestep too small at the bandgap core's npn13G2),
+  while the default solver found it at once. Removing either the dump cascodes or the vcp diode's
+  extra current also let KLU through, so it is the solver's margin, not a fault of the circuit.
+  The lane bench now solves each transient's operating point with the default solver first and
+  hands its node voltages to the KLU run as .nodeset lines. On the release run this gives the
+  default solver's end weights to eight digits. The model's open-loop and gradient transients
+  run without KLU, which lost their operating points at ff_cold and ss_hot.
+
