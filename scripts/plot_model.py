@@ -36,6 +36,9 @@ def main(run_folder, folder):
     upper.plot(symbols, 100 * rms, lw=0.8)
     upper.axhline(100 * lane_model.CONVERGED_EVM, color="k", lw=0.6, ls="--")
     upper.set_yscale("log")
+    upper.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    upper.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    upper.set_yticks([2, 3, 5, 10, 20, 50])
     upper.set_ylabel("EVM of the last 100 symbols (%)")
     upper.set_title("Verilog-A lane model from h0 = 0.5, h1 = 0")
     position = (run["t"] - start) / period
