@@ -109,19 +109,77 @@ RESULTS_TABLE
 Loop
 ----
 
-LOOP_SECTION
+The loop converges where the averaged gradient is zero. Near that point its Jacobian has a fast
+gain mode (h0 and h1 together) and a slow echo mode (their difference). The lane's own Jacobian,
+measured by ``scripts/loop_jacobian.py`` in the tt lane on the schematic, has a spread of 19
+between the two at tt, and no restoring force on the echo mode at ss_hot. The cause is the delay
+line's gain, not the loop's lags. Each delay cell passes only about 0.4 to 0.5 of its input under
+its lane loads, so the regressors at the gradient quads are small and tap 1's crossed regressor is
+mostly the other tap's. The model fitted to the schematic shows the same cell gains (0.27 to 0.65
+over the three cells and five corners, model bench).
+
+From the half preset the EVM run passes the pre-run's end point within about 150 symbols, while
+the five-period pre-run from h0 = 1, h1 = 0 is still moving on the echo mode. The rows that
+compare the two runs (settle and overshoot) and the pre-run's own drift therefore read the echo
+mode's shortfall. The loop gain also falls five to six times from 0 to 85 C, because every current
+in the lane is a flat bandgap V/R, so no C_int serves both ends.
+
+.. figure:: img/lane_eye_tt.png
+
+   Eye over symbols 201 to 300 at tt (schematic, lane bench of the CI run).
+
+.. figure:: img/lane_weights_tt.png
+
+   Weight trajectories at tt (schematic, lane bench of the CI run).
 
 Hold
 ----
 
-HOLD_SECTION
+A hold asserted at the controller's hold pin reaches freeze three clock edges later, through a
+two-flop synchroniser and the freeze register. freeze stops both integrators' output current:
+each OTA's cascode currents are steered into a dump node near wcm, so the weight nodes see only
+off drains and gates, and the folding nodes keep their levels. The common-mode loop's trim is
+sampled while frozen. The input short (en2) is not a hold, because it still passes about 5% of the
+gradient and leaves the OTA's offset integrating.
+
+HOLD_TABLE
+
+A held weight droops by leakage alone, so a hold keeps the weights within 1% of full scale for at
+least HOLD_TIME at every corner and over the mismatch samples, far longer than any link event
+that would call for it. With data running at tt, a weight held for about 100 symbols moves by
+HELD_MOVE of full scale, the data's feedthrough onto the held node, and the release from hold
+moves it by HELD_RELEASE.
 
 Behavioural model
 -----------------
 
-MODEL_SECTION
+``model/aegeq_lane.va`` holds one Verilog-A module for each block, compiled by OpenVAF and run in
+ngspice. Every block carries its measured group delay as a chain of poles, because the loop's
+fixed point rests on its timings. Its parameters come from block simulations that the bench runs
+at the same corner: the delay trim, the lane's DC weight map and transfer, a 60-symbol open-loop
+lane transient with the weights forced (each cell's gain and delay from its own input and output
+in the lane's loads, the regressor networks' common delay, the error core's two delays), and
+decks of a gradient multiplier and an integrator loaded as in the lane (the networks' gains, the
+gradient's gain and the integrator's rate, leak and offset). The crossed regressor network is a
+coupled two-port, because each branch ends on the other cell's antiphase.
+
+MODEL_TABLE
+
+The model converges from the reset preset to below 20% EVM within 100 to 296 symbols at every
+corner, against the specification's 20,000. It reproduces neither the lane's dead echo mode at
+ss_hot nor its h1 / h0 at tt, which is why the lane bench prints both loops' h1 / h0 side by side.
+
+.. figure:: img/model_converge_tt.png
+
+   Model from the reset preset at tt, 20,000 symbols (``make model-converge``).
+
+The long records on the model are make targets, run once on this revision at tt:
+
+ECHO_TABLE
 
 What is not met
 ---------------
 
-UNMET_SECTION
+Every miss below stands in ``signoff/pending`` with its figure and reason.
+
+UNMET_LIST
