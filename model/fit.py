@@ -111,10 +111,10 @@ def dc_sweep(env, itune, wcm, maps, name="sweep"):
     return sweep
 
 
-def gradient_lines(env, hold, x_cm):
+def gradient_lines(env, clamped, x_cm):
     """Tap 0's gradient multiplier and integrator from the bias block, driven through the
-    output resistances of the error core and the delay cells. With hold the weights are held at
-    the weight common mode by sources whose currents are the integrator's output; without it the
+    output resistances of the error core and the delay cells. Clamped, the weights are held at
+    the weight common mode by sources whose currents are the integrator's output; otherwise the
     integrator integrates from its preset after release."""
     vdd, vdig = env["vdd"], env["vdig"]
     lines = [
@@ -142,7 +142,7 @@ def gradient_lines(env, hold, x_cm):
         "rtop vdd to_p 200",
         "rton vdd to_n 200",
     ]
-    if hold:
+    if clamped:
         lines += ["xint g_p g_n w_p w_n wcm wcm 0 0 freeze wcm nb pb vdd vdig 0 aegeq_integ", "rfreeze freeze 0 1k",
                   "bwp wps 0 v = v(wcm) + v(wd) / 2", "bwn wns 0 v = v(wcm) - v(wd) / 2",
                   "vwp w_p wps 0", "vwn w_n wns 0"]

@@ -9,7 +9,8 @@ blindly and in continuous time by the constant modulus algorithm (CMA). The weig
 and every block is a hand-written transistor-level SPICE subcircuit on the kit's npn13G2, sg13_hv
 and sg13_lv devices, poly resistors and MIM capacitors. The lane runs from one 2.5 V supply
 (2.25 to 2.75 V, 0 to 85 C), keeps every npn13G2 below 1.6 V of VCE, and takes its preset sequence
-from a small SystemVerilog controller in the 1.2 V logic domain.
+and its hold from a small SystemVerilog controller in the 1.2 V logic domain. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -36,7 +37,7 @@ in_p/n -50R-| input |--+->| delay A |--+->| delay B |--+->| delay C |--+
                                                  (regressor x2)    (regressor x3)
                                                        | g0               | g1
                                                        v                  v
-                              en1, en2, wpre ----> integrator 0      integrator 1
+                      en1, en2, freeze, wpre ----> integrator 0      integrator 1
                                                    (Gm-C) -> w0      (Gm-C) -> w1
 ```
 
@@ -45,9 +46,12 @@ emitter-follower outputs at M = H - VBE drive only MOS gates. Each tap multiplie
 with the data on a two-emitter npn quad behind a divide-by-5 attenuator, and the weight on a
 folded hv PMOS pair, so that no path stacks more than two VBE. Each gradient multiplier takes its
 own regressor less 0.7 of the other tap's from the delay line through a passive resistor network,
-which speeds the loop's slow echo mode, and puts e on its own folded PMOS pair. A bandgap-derived V/R reference
-in the bias block makes A a resistor ratio. The blocks, their ports, the levels and the loop's
-timing are in [doc/blocks.rst](doc/blocks.rst).
+which speeds the loop's slow echo mode, and puts e on its own folded PMOS pair. A bandgap-derived
+V/R reference in the bias block makes A a resistor ratio. The controller (`rtl/aegeq_ctrl.sv`)
+presets the weights after reset, and its asynchronous hold input reaches both integrators as
+freeze through a two-flop synchroniser; freeze steers each OTA's output current away from its
+integrating capacitor, so a held weight droops by leakage alone. The blocks, their ports, the
+levels and the loop's timing are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
@@ -156,13 +160,19 @@ pre-run alone and ran out of its 40 minutes (design notes, Lane and benches).
 ## Running it
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
-the kit's OSDI models, Icarus Verilog 13, Magic and KLayout's Python module for the layout, and
-the IHP SG13G2 kit under `$PDK_ROOT`. Python packages are in `requirements.txt`.
+the kit's OSDI models, OpenVAF for the Verilog-A model, Icarus Verilog 13, OpenROAD with Yosys and
+the OpenROAD flow scripts under `$FLOW_HOME` for the control logic, Magic and KLayout's Python
+module for the layout, and the IHP SG13G2 kit under `$PDK_ROOT`. Python packages are in
+`requirements.txt`.
 
     python3 -m pip install -r requirements.txt
-    make lane      # the lane at tt: EVM, converged weights, eye and weight plots in build/lane/
-    make layout    # the drawn core's GDS in build/layout/
-    make test      # unit tests of the measurements, the layout, then both sign-off configurations
+    make lane             # the lane at tt: EVM, converged weights, eye and weight plots in build/lane/
+    make layout           # the drawn core's GDS in build/layout/
+    make flow             # the control logic through the stock OpenROAD flow, in build/flow/
+    make model-converge   # the model from reset at every corner over 20,000 symbols, in build/model/
+    make model-echo       # the model at tt over echo strengths 0 to 0.5
+    make model-amplitude  # the model at tt over input amplitudes 0.5 to 1.5 A
+    make test             # unit tests of the measurements, the layout, then both sign-off configurations
 
 `make test` is the test command that CI runs (`.ci/run`). After the unit tests and the layout it
 runs `signoff run signoff/aegeq.toml`, the lane's rows on the schematics, and beside it
@@ -178,12 +188,14 @@ runs on the extracted delay cell with `signoff sim signoff/core.toml delay --cor
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file, and `aegeq_lane.spice`, the top level that the benches include |
-| `rtl/`, `tb/` | the preset sequencer and its self-checking testbench |
+| `rtl/`, `tb/` | the preset sequencer with its hold, and its self-checking testbench |
+| `model/` | the Verilog-A lane model, its block fits and its runs |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and script for the control logic |
 | `benches/` | ngspice decks and Python command benches that signoff runs |
 | `measure/` | EVM, group delay, timing and transfer measurements, with tests in `tests/` |
 | `layout/` | `core.tcl`, the Magic script that draws the delay cell and the tap multiplier, and the kit cells it reads |
 | `signoff/` | the lane's configuration (`aegeq.toml`), the drawn core's (`core.toml`), the copy of the locked limits, and the open items |
-| `doc/` | blocks and levels, the design review, and design notes |
-| `scripts/` | plots of a lane run and of the core layout, and the loop's Jacobian measured in the lane |
-| `tests/cases/` | the planted circuit and layout faults, patches that signoff applies to a copy |
+| `doc/` | the datasheet, blocks and levels, the design review, and design notes |
+| `scripts/` | plots of a lane run, the model, the datasheet's curves and the core layout, and the loop's Jacobian measured in the lane |
+| `tests/cases/` | the planted circuit, model, logic and layout faults, patches that signoff applies to a copy |
 
