@@ -109,3 +109,19 @@ stage. Every lag in that path counts against the loop's fast mode: the folded pa
 (about 70 ps), the gradient node with the OTA's 48 um2 input pair (about 200 ps) and the OTA's
 second pole (0.62 to 0.86 GHz over corners). The loop gain is set by C_int (0.25 pF) together
 with about 1.2 pF of switches and weight-pair gates on each weight node.
+
+Preset and hold
+---------------
+
+The controller ``aegeq_ctrl`` holds en1 and en2 high for PRESET_CYCLES clocks after reset. en1
+closes the preset switches onto wpre, and en2 shorts each OTA's inputs. en1 falls first and en2
+one clock later, so the weights start integrating only after the preset switches have opened.
+The hold pin passes a two-flop synchroniser and the freeze register, so freeze follows it three
+clock edges later, and adapt is high only while en1, en2 and freeze are all low.
+
+freeze has its own level shifter in each integrator. While it is high, each OTA's cascode gates
+swap with those of a second pair of dump cascodes, which carry the folded currents into a node
+tied to wcm through 5 kohm. The folding and sink nodes keep their levels, the weights see only off
+drains and gates, and the common-mode loop's trim is sampled until release. Both swaps follow one
+latch edge, so the incoming cascode conducts before the outgoing one stops. An 8 pF capacitor
+between the two cascode bias lines takes the gate charge of each swap.

@@ -142,13 +142,26 @@ off drains and gates, and the folding nodes keep their levels. The common-mode l
 sampled while frozen. The input short (en2) is not a hold, because it still passes about 5% of the
 gradient and leaves the OTA's offset integrating.
 
-HOLD_TABLE
+Hold bench on aegeq_integ under a full-scale gradient (schematic, CI run). Steps are in % of the
+0.3 V full scale, read against a free-running copy of the same run.
+
+=========================== ======== ======== ======== ======== ========
+figure                      tt       ss_cold  ss_hot   ff_cold  ff_hot
+=========================== ======== ======== ======== ======== ========
+step at entry (%)           0.40     0.04     0.09     0.16     0.01
+step at release (%)         0.52     0.41     0.19     0.51     0.20
+droop (% per 100 symbols)   1.8e-6   6.4e-6   4.8e-6   4.6e-6   9.0e-6
+time to 1% droop (ms)       5.7      1.6      2.1      2.2      1.1
+=========================== ======== ======== ======== ======== ========
+
+Over 16 fixed-seed mismatch samples at 2.25 V and 0 C the droop lies at 3.1e-6 to 6.3e-6% per
+100 symbols (1.6 to 3.3 ms to 1%).
 
 A held weight droops by leakage alone, so a hold keeps the weights within 1% of full scale for at
-least HOLD_TIME at every corner and over the mismatch samples, far longer than any link event
+least 1 ms at every corner and over the mismatch samples, far longer than any link event
 that would call for it. With data running at tt, a weight held for about 100 symbols moves by
-HELD_MOVE of full scale, the data's feedthrough onto the held node, and the release from hold
-moves it by HELD_RELEASE.
+0.10% of full scale, the data's feedthrough onto the held node, and the release from hold
+moves it by 0.17% (lane bench, tt, schematic, CI run).
 
 Behavioural model
 -----------------
@@ -163,7 +176,25 @@ decks of a gradient multiplier and an integrator loaded as in the lane (the netw
 gradient's gain and the integrator's rate, leak and offset). The crossed regressor network is a
 coupled two-port, because each branch ends on the other cell's antiphase.
 
-MODEL_TABLE
+Model bench at the five corners (model fitted to the schematic, CI run):
+
+============================== ====== ======= ====== ======= ======
+figure                         tt     ss_cold ss_hot ff_cold ff_hot
+============================== ====== ======= ====== ======= ======
+symbols to EVM under 20%       123    128     296    100     168
+h1 / h0 after 20,000 symbols   -0.34  -0.39   -0.28  -0.31   -0.28
+EVM of the last 100 (%)        2.88   2.64    1.69   2.40    4.14
+EVM, 1 + 0.3 z^-1/2 + 0.1 z^-1 3.3    3.5     9.2    3.7     2.4
+delay A gain                   0.44   0.44    0.38   0.46    0.40
+delay B gain                   0.60   0.61    0.50   0.65    0.55
+delay C gain                   0.36   0.39    0.27   0.43    0.29
+error core's own A (mV)        99.5   100.7   99.5   101.5   97.2
+============================== ====== ======= ====== ======= ======
+
+Delay B passes more than A and C because the regressor networks couple it to C (DR-40). The
+three-tap channel's figure is the specification's stretch row (below 15%). On the lane bench's
+own 300-symbol run the model's EVM lies 0.5 to 2.4 points from the transistors' at four corners
+and 7.2 points at ss_hot (model_gap, below).
 
 The model converges from the reset preset to below 20% EVM within 100 to 296 symbols at every
 corner, against the specification's 20,000. It reproduces neither the lane's dead echo mode at
@@ -175,11 +206,64 @@ ss_hot nor its h1 / h0 at tt, which is why the lane bench prints both loops' h1 
 
 The long records on the model are make targets, run once on this revision at tt:
 
-ECHO_TABLE
+===== ========================= =========== ==================
+echo  symbols to EVM under 20%  h1 / h0     EVM of last 100 (%)
+===== ========================= =========== ==================
+0.0   147                       -0.22       1.57
+0.1   137                       -0.28       2.05
+0.2   130                       -0.32       2.54
+0.3   123                       -0.34       2.88
+0.4   116                       -0.34       3.14
+0.5   112                       -0.34       3.14
+===== ========================= =========== ==================
+
+================= ========================= =========== ==================
+input amplitude   symbols to EVM under 20%  h1 / h0     EVM of last 100 (%)
+================= ========================= =========== ==================
+0.50 A            369                       -0.36       2.92
+0.75 A            176                       -0.35       2.80
+1.00 A            123                       -0.34       2.88
+1.25 A            102                       -0.32       3.04
+1.50 A            100                       -0.30       3.09
+================= ========================= =========== ==================
+
+No record failed. A half-amplitude input takes three times as long to converge, because the
+gradient shrinks with the input.
 
 What is not met
 ---------------
 
 Every miss below stands in ``signoff/pending`` with its figure and reason.
 
-UNMET_LIST
+- Delay ripple. The group delay varies by 4.5 to 6.5 ps from its mean at four corners on the
+  schematic and by 3.9 to 14.0 ps on the extracted cell, against 4 ps. The emitter zeros stay
+  fixed while the trim moves the collector poles, so the band tilts at the ss corners, and the
+  self-heating network leaves a dip near 0.1 GHz.
+- Drift. 27 of 40 mismatch samples at 2.25 V and 0 C update at under 3% of the full-scale rate,
+  against 38. The gradient quad's offset at zero regressor binds. The drift bench takes its full
+  scale with 118 mV of regressor at the quad, while the lane's quads see 14 to 29 mV rms, so the
+  lane's own drift is about five times the bench's figure.
+- The echo mode at ss_hot. The lane converges to h1 / h0 = -0.049 there, outside -0.35 to -0.08,
+  because each delay cell passes only 0.4 to 0.5 under its loads and the echo mode has no
+  restoring force. EVM still passes there (4.7%), because the NRZ echo at T/2 leaves the second
+  half of each symbol clean.
+- The loop's speed. The pre-run's last two periods differ by 1.5 to 4.8% at three corners against
+  1%, the weights sit 2.2 to 10.1% from their converged values at symbol 200 at four corners
+  against 2%, and h0 overshoots by 14.7% at ff_hot against 10%. The echo mode is slow, and the
+  loop gain falls five to six times from 0 to 85 C because every current is a flat bandgap V/R.
+- The modulus under mismatch. 31 of 40 samples hold the mean of e's two outer zero crossings
+  within 0.9 to 1.1 A, against 38 (0.83 to 1.15 A, 6.9% sigma).
+- Model agreement at ss_hot. The model's EVM on the lane's own run is 7.2 points above the
+  transistors' there, against 3.
+- Tap 1's regressor lands 52.9 ps after e's linear part at ff_hot, against 50 ps.
+- The weight swing reaches h = 1.35 at ss_hot against 1.6, because the folded weight pair's
+  overdrive grows at slow and hot.
+- Collector headroom. An npn collector falls 0.28 to 0.38 V under its base during the EVM run,
+  against 0.2 V, first in tap 0's gradient quad as the input short turns on at the start of the
+  run.
+- The lane has not been run on the drawn cells' extracted netlists. Its benches simulate the
+  schematics of the drawn cells, because on the extracted netlists the lane at tt ran out of its
+  40 minutes.
+- At the crossed corners of supply, temperature and passives, run once on the revision before the
+  hold, the delay ripple, tap linearity and range, tap 1's regressor timing, drift and the same
+  loop rows miss.
