@@ -115,8 +115,8 @@ measured by ``scripts/loop_jacobian.py`` in the tt lane on the schematic, has a 
 between the two at tt, and no restoring force on the echo mode at ss_hot. The cause is the delay
 line's gain, not the loop's lags. Each delay cell passes only about 0.4 to 0.5 of its input under
 its lane loads, so the regressors at the gradient quads are small and tap 1's crossed regressor is
-mostly the other tap's. The model fitted to the schematic shows the same cell gains (0.27 to 0.65
-over the three cells and five corners, model bench).
+mostly the other tap's. The model's fits on the schematic put the three cells at 0.27 to 0.65
+over the five corners (model bench).
 
 From the half preset the EVM run passes the pre-run's end point within about 150 symbols, while
 the five-period pre-run from h0 = 1, h1 = 0 is still moving on the echo mode. The rows that
@@ -157,9 +157,9 @@ time to 1% droop (ms)       5.7      1.6      2.1      2.2      1.1
 Over 16 fixed-seed mismatch samples at 2.25 V and 0 C the droop lies at 3.1e-6 to 6.3e-6% per
 100 symbols (1.6 to 3.3 ms to 1%).
 
-A held weight droops by leakage alone, so a hold keeps the weights within 1% of full scale for at
-least 1 ms at every corner and over the mismatch samples, far longer than any link event
-that would call for it. With data running at tt, a weight held for about 100 symbols moves by
+The time to 1% is extrapolated from the droop over a 1 us hold. A held weight droops by leakage
+alone, so a hold keeps the weights within 1% of full scale for at least 1 ms at every corner and
+over the mismatch samples. With data running at tt, a weight held for about 100 symbols moves by
 0.10% of full scale, the data's feedthrough onto the held node, and the release from hold
 moves it by 0.17% (lane bench, tt, schematic, CI run).
 
