@@ -104,7 +104,78 @@ The 1.6 V limit on every npn13G2's VCE and the single 2.5 V supply forced the fo
 Results
 -------
 
-RESULTS_TABLE
+Every row at every corner, from the CI run. "from" names the netlist: the schematic, the
+drawn cells' extracted netlists, the Verilog-A model fitted to the schematic, the RTL in Icarus,
+or the routed control logic. Rows outside their limits stand in ``signoff/pending`` (What is not
+met, below).
+
+============================ =============== ======= ======= ======= ======= ======= =========
+row                          limit           tt      ss_cold ss_hot  ff_cold ff_hot  from
+============================ =============== ======= ======= ======= ======= ======= =========
+delay_mean (ps)              47 to 53        49.7    49.7    49.8    49.7    49.7    schematic
+delay_ripple (ps)            at most 4       4.5     4.6     3.2     6.5     5.7     schematic
+core_delay_mean (ps)         47 to 53        49.9    49.7    49.7    49.7    49.9    extracted
+core_delay_ripple (ps)       at most 4       8.6     14.0    13.4    5.2     3.9     extracted
+core_delay_fast (ps), 50 uA  at most 47      35.4    40.0    45.2    28.7    32.6    extracted
+core_delay_slow (ps), 400 uA at least 53     66.8    71.6    75.2    59.1    62.3    extracted
+itune_range (uA)             50 to 400       309     274     244     377     347     schematic
+ota_gain (dB)                at least 60     66.6    66.3    64.6    67.0    63.7    schematic
+ota_pm (deg)                 at least 60     81.2    80.7    80.8    81.7    81.8    schematic
+cmfb_pm (deg)                at least 45     55.0    52.7    52.7    58.0    57.3    schematic
+hold_entry (%)               at most 1       0.40    0.04    0.09    0.16    0.01    schematic
+hold_exit (%)                at most 1       0.52    0.41    0.19    0.51    0.20    schematic
+hold_droop (% / 100 sym.)    at most 0.01    1.8e-6  6.4e-6  4.8e-6  4.6e-6  9.0e-6  schematic
+tapmul_linearity (%)         at most 5       2.5     1.7     1.8     3.9     2.8     schematic
+tapmul_vcb (V)               at least -0.15  -0.12   -0.13   -0.12   -0.12   -0.13   schematic
+tapmul_range (h)             at least 1.6    1.78    1.77    1.35    2.03    1.63    schematic
+errgen_zero (x A)            0.95 to 1.05    0.991   0.998   1.013   0.983   0.984   schematic
+errcore_skew (ps)            -5 to 5         0.6     1.6     0.8     0.0     -0.5    schematic
+bias_startup                 1               1       1       1       1       1       schematic
+bias_stability (deg)         at least 45     65.8    67.0    70.4    62.6    66.4    schematic
+evm (%)                      20 at tt, 25    3.3     2.7     4.7     2.4     4.5     schematic
+model_gap (points)           at most 3       2.4     2.3     7.2     0.5     0.6     model
+h1_ratio                     -0.35 to -0.08  -0.24   -0.28   -0.05   -0.29   -0.12   schematic
+prerun_drift (%)             at most 1       3.4     4.8     0.6     0.6     1.5     schematic
+settle (%)                   at most 2       4.7     2.2     7.8     0.3     10.1    schematic
+overshoot (%)                at most 10      7.1     6.0     8.3     9.4     14.7    schematic
+release_step (%)             at most 1       0.75    0.69    0.77    0.41    0.36    schematic
+regressor_skew0 (ps)         -30 to 50       16      -4      10      17      33      schematic
+regressor_skew1 (ps)         -30 to 50       33      9       36      29      53      schematic
+vce_max (V)                  at most 1.6     1.45    1.48    1.38    1.50    1.39    schematic
+vcb_min (V)                  at least -0.2   -0.31   -0.29   -0.28   -0.38   -0.36   schematic
+model_converge (symbols)     at most 20,000  123     128     296     100     168     model
+model_evm_ch3 (%), stretch   at most 15      3.3     3.5     9.2     3.7     2.4     model
+============================ =============== ======= ======= ======= ======= ======= =========
+
+Rows at one point (CI run):
+
+============================== ================================ ============================ =========
+row                            limit                            figure                       from
+============================== ================================ ============================ =========
+power (mW), tt                 at most 100                      94.2                         schematic
+drift, 2.25 V and 0 C          at least 38 of 40 samples        27 of 40 (0.675)             schematic
+modulus, 2.25 V and 0 C        at least 38 of 40 samples        31 of 40 (0.775)             schematic
+hold_droop_mismatch            at most 0.01 in each of 16       3.1e-6 to 6.3e-6             schematic
+held_move, tt (%)              at most 0.3                      0.10                         schematic
+held_release, tt (%)           at most 1                        0.17                         schematic
+ctrl_bench, ctrl_reset         0                                0, 0                         RTL
+flow_violations                0                                0                            routed
+flow_setup, flow_hold (ns)     at least 0, slow and fast        0.594, 0.107                 routed
+============================== ================================ ============================ =========
+
+.. figure:: img/group_delay_extracted.png
+
+   Group delay of the extracted delay cell, loaded as delay A in the lane, at each corner's
+   trimmed itune (multi-tone transient of the delay bench in ``signoff/core.toml``, CI run).
+
+.. figure:: img/drift_samples.png
+
+   Update rate with the error input zeroed over the drift bench's 40 fixed-seed samples at 2.25 V
+   and 0 C (schematic, CI run).
+
+.. figure:: core_layout.png
+
+   The drawn core: the delay cell between two mirrored tap multipliers (``layout/core.tcl``).
 
 Loop
 ----

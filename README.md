@@ -55,64 +55,75 @@ levels and the loop's timing are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-All figures here are from the schematics, and the drawn core's below are from its extracted
-netlists. Each comes from one clean-clone `.ci/run` on eight cores (`make test`: both sign-off
-configurations side by side, one ngspice thread a run), made on this revision's circuits,
-benches and configurations before its documents were written; drift from its 40 fixed-seed
-samples. Rows in **bold** miss their limit and stand in `signoff/pending`. CPU is per corner, or
-per sample for drift.
+All figures here are from the schematics, the drawn core's below from its extracted netlists and
+the model's from the Verilog-A model fitted to the schematics. Each comes from one clean-clone
+`.ci/run` on eight cores (`make test`: both sign-off configurations side by side, one ngspice
+thread a run), made on this revision's circuits, benches and configurations before its documents
+were written. Rows in **bold** miss their limit and stand in `signoff/pending`. CPU is per corner,
+or per sample where the row takes samples; the full table with every figure is in the datasheet.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
 |---|---|---|---|---|---|---|---|
-| delay_mean (ps) | 47 to 53 | 49.7 | 49.7 | 49.8 | 49.7 | 49.7 | 187 to 276 s |
+| delay_mean (ps) | 47 to 53 | 49.7 | 49.7 | 49.8 | 49.7 | 49.7 | 133 to 188 s |
 | **delay_ripple (ps)** | at most 4 | 4.5 | 4.6 | 3.2 | 6.5 | 5.7 | (same run) |
 | itune_range (uA) | 50 to 400 | 309 | 274 | 244 | 377 | 347 | (same run) |
-| ota_gain (dB) | at least 60 | 66.6 | 66.3 | 64.6 | 67.0 | 63.7 | 66 to 95 s |
-| ota_pm (deg) | at least 60 | 81.8 | 81.4 | 81.6 | 82.3 | 82.4 | (same run) |
-| cmfb_pm (deg) | at least 45 | 58.8 | 57.3 | 57.9 | 61.1 | 61.0 | (same run) |
-| tapmul_linearity (%) | at most 5 | 2.5 | 1.7 | 1.8 | 3.9 | 2.8 | 24 to 53 s |
+| ota_gain (dB) | at least 60 | 66.6 | 66.3 | 64.6 | 67.0 | 63.7 | 60 to 64 s |
+| ota_pm (deg) | at least 60 | 81.2 | 80.7 | 80.8 | 81.7 | 81.8 | (same run) |
+| cmfb_pm (deg) | at least 45 | 55.0 | 52.7 | 52.7 | 58.0 | 57.3 | (same run) |
+| hold_entry, hold_exit (%) | at most 1 | 0.40, 0.52 | 0.04, 0.41 | 0.09, 0.19 | 0.16, 0.51 | 0.01, 0.20 | 10 to 17 s |
+| hold_droop (% per 100 symbols) | at most 0.01 | 1.8e-6 | 6.4e-6 | 4.8e-6 | 4.6e-6 | 9.0e-6 | (same run) |
+| hold_droop_mismatch | at most 0.01 in each of 16 | 3.1e-6 to 6.3e-6 at 2.25 V, 0 C | | | | | (same run) |
+| tapmul_linearity (%) | at most 5 | 2.5 | 1.7 | 1.8 | 3.9 | 2.8 | 17 to 27 s |
 | tapmul_vcb (V) | at least -0.15 | -0.12 | -0.13 | -0.12 | -0.12 | -0.13 | (same run) |
 | **tapmul_range (h)** | at least 1.6 | 1.78 | 1.77 | 1.35 | 2.03 | 1.63 | (same run) |
-| errgen_zero (x A) | 0.95 to 1.05 | 0.991 | 0.998 | 1.013 | 0.983 | 0.984 | 82 to 115 s |
+| errgen_zero (x A) | 0.95 to 1.05 | 0.991 | 0.998 | 1.013 | 0.983 | 0.984 | 43 to 57 s |
 | errcore_skew (ps) | -5 to 5 | 0.6 | 1.6 | 0.8 | 0.0 | -0.5 | (same run) |
-| bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 7 to 13 s |
-| **drift** (share of samples) | at least 0.95 | 0.75 at 2.25 V, 0 C | | | | | 16 to 38 s a sample |
-| evm_typ, evm (%) | 20 at tt, 25 | 3.3 | 2.7 | 4.7 | 2.4 | 4.5 | 1057 to 1192 s |
+| **modulus** (share of samples) | at least 0.95 | 0.775 at 2.25 V, 0 C | | | | | 8 to 14 s |
+| bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 5 to 7 s |
+| bias_stability (deg) | at least 45 | 65.8 | 67.0 | 70.4 | 62.6 | 66.4 | under 2 s |
+| **drift** (share of samples) | at least 0.95 | 0.675 at 2.25 V, 0 C | | | | | 35 to 58 s |
+| evm_typ, evm (%) | 20 at tt, 25 | 3.3 | 2.7 | 4.7 | 2.4 | 4.5 | 1187 to 1526 s |
+| **model_gap (points)** | at most 3 | 2.4 | 2.3 | 7.2 | 0.5 | 0.6 | (lane) |
 | **h1_ratio** | -0.35 to -0.08 | -0.24 | -0.28 | -0.05 | -0.29 | -0.12 | (lane) |
+| model's h1 / h0 on the same run | for information | -0.19 | -0.19 | -0.02 | -0.30 | -0.09 | (lane) |
 | **prerun_drift (%)** | at most 1 | 3.4 | 4.8 | 0.6 | 0.6 | 1.5 | (lane) |
-| **settle (%)** | at most 2 | 4.7 | 2.2 | 7.8 | 0.3 | 10.0 | (lane) |
-| **overshoot (%)** | at most 10 | 7.1 | 6.0 | 8.3 | 9.3 | 14.7 | (lane) |
-| release_step (%) | at most 1 | 0.75 | 0.69 | 0.78 | 0.41 | 0.36 | (lane) |
+| **settle (%)** | at most 2 | 4.7 | 2.2 | 7.8 | 0.3 | 10.1 | (lane) |
+| **overshoot (%)** | at most 10 | 7.1 | 6.0 | 8.3 | 9.4 | 14.7 | (lane) |
+| release_step (%) | at most 1 | 0.75 | 0.69 | 0.77 | 0.41 | 0.36 | (lane) |
+| held_move, held_release (%) | at most 0.3, 1 | 0.10, 0.17 | | | | | (lane) |
 | regressor_skew0 (ps) | -30 to 50 | 16 | -4 | 10 | 17 | 33 | (lane) |
 | **regressor_skew1 (ps)** | -30 to 50 | 33 | 9 | 36 | 29 | 53 | (lane) |
 | vce_max (V) | at most 1.6 | 1.45 | 1.48 | 1.38 | 1.50 | 1.39 | (lane) |
 | **vcb_min (V)** | at least -0.2 | -0.31 | -0.29 | -0.28 | -0.38 | -0.36 | (lane) |
-| power (mW) | at most 100 at tt | 94.0 |  |  |  |  | (lane) |
+| power (mW) | at most 100 at tt | 94.2 |  |  |  |  | (lane) |
+| model_converge (symbols) | at most 20,000 | 123 | 128 | 296 | 100 | 168 | 322 to 364 s |
+| model_evm_ch3 (%), stretch | at most 15 | 3.3 | 3.5 | 9.2 | 3.7 | 2.4 | (same run) |
 | ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | under 1 s |
+| flow_violations | 0 | 0 | | | | | 97 s |
+| flow_setup, flow_hold (ns) | at least 0 | 0.594, 0.107 | | | | | (same run) |
 
 The lane equalizes at every corner with EVM of 2.4 to 4.7%. At tt the pre-run's last PRBS7
 period holds h0 = 1.34 and h1 = -0.32, and the EVM over symbols 201 to 300 after the half preset
-is 3.3%, of which the .noise estimate (1.43 mV rms) adds 0.3 point. The weights move by 0.26
-and 0.36% of h0 rms over those symbols. The echo mode is slow near rest: from the pre-run's start
-at h0 = 1, h1 = 0, h1 still crawls after five periods (3.4% between the last two at tt), while
-from the half preset it passes the pre-run's end point within about 150 symbols, so settle and
+is 3.3%, of which the .noise estimate (1.43 mV rms) adds 0.3 point. The echo mode is slow near
+rest: from the pre-run's start at h0 = 1, h1 = 0, h1 still crawls after five periods, while from
+the half preset it passes the pre-run's end point within about 150 symbols, so settle and
 overshoot, which compare the two runs, read the pre-run's shortfall too. At ss_hot tap 1 hardly
-equalizes (h1 / h0 = -0.05). The path from x0 to e's linear part is 130 to 174 ps over the
-corners, and the regressor skews come from fits of the EVM run's waveforms with 12 to 22%
-residual; the forward sum is fitted as one cell for both taps (doc/design_notes.rst, Lane and
-benches).
+equalizes (h1 / h0 = -0.05). The Verilog-A model, fitted by the lane bench from its own block
+simulations and run on the same stimulus and presets, lies within 2.4 points of the transistors'
+EVM at four corners and 7.2 points above it at ss_hot, where both loops are still moving at
+symbol 300 and the model's output sits about 11% under the lane's. The flow's slacks are the
+worst over its slow and fast corners with a 5% derate.
 
 ![Lane eye at tt, symbols 201 to 300 (schematic)](doc/img/lane_eye_tt.png)
 ![Weight trajectories at tt (schematic)](doc/img/lane_weights_tt.png)
 
 The two plots were made by `scripts/plot_lane.py` from the tt lane run of that `.ci/run`, as
-`make lane` does. The clean-clone `.ci/run` of the table took 30 minutes on 8 cores: the lane's
-configuration ran for 29 minutes beside the drawn core's (23 minutes), and each lane corner took
-22 to 24 minutes of wall time and 1057 to 1192 CPU-s, against the lane's 25-minute budget. The
-model rows (model_gap, model_converge, model_evm_ch3), the flow rows and the bandgap
-amplifier's stability row are not built yet and stand in `signoff/pending`, as do the misses
-found at crossed corners, which were run once outside CI (doc/design_notes.rst, Crossed
-corners).
+`make lane` does. The clean-clone `.ci/run` of the table took 50 minutes on 8 cores and 285 CPU-minutes: the
+lane's configuration ran for 49 minutes (32 for its rows, then 17 for its three planted faults, of
+which the model fault's five model benches are most) beside the drawn core's (23 minutes). Each
+lane corner took 1187 to 1526 CPU-s, of which the model's fits are 91 to 123 s; tt is the
+largest because it alone adds the held run. The misses found at crossed corners, run once outside CI on
+the revision before the hold, stand in `signoff/pending` (doc/design_notes.rst, Crossed corners).
 
 Current of each block at tt, from its own bench (the input stage's is its design value):
 
@@ -124,9 +135,9 @@ Current of each block at tt, from its own bench (the input stage's is its design
 | aegeq_adder | tapmul ``adder_ma`` | 5.79 |
 | aegeq_errcore | errgen ``errcore_ma`` | 3.88 |
 | aegeq_gradmul, two | errgen ``gradmul_ma`` | 2 x 1.46 |
-| aegeq_integ, two | ota ``idd_ua`` | 2 x 0.60 |
+| aegeq_integ, two | ota ``idd_ua`` | 2 x 0.64 |
 | aegeq_bias | startup ``bias_ma`` | 1.10 |
-| lane | lane ``power_mw`` / 2.5 V | 37.6 |
+| lane | lane ``power_mw`` / 2.5 V | 37.7 |
 
 ## Drawn core
 
@@ -141,7 +152,7 @@ lane's five corners.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
 |---|---|---|---|---|---|---|---|
-| core_delay_fast (ps), itune 50 uA | at most 47 | 35.4 | 40.0 | 45.2 | 28.7 | 32.6 | 595 to 930 s |
+| core_delay_fast (ps), itune 50 uA | at most 47 | 35.4 | 40.0 | 45.2 | 28.7 | 32.6 | 514 to 839 s |
 | core_delay_slow (ps), itune 400 uA | at least 53 | 66.8 | 71.6 | 75.2 | 59.1 | 62.3 | (same run) |
 | core_delay_mean (ps) | 47 to 53 | 49.9 | 49.7 | 49.7 | 49.7 | 49.9 | (same run) |
 | **core_delay_ripple (ps)** | at most 4 | 8.6 | 14.0 | 13.4 | 5.2 | 3.9 | (same run) |
@@ -151,8 +162,8 @@ The extracted cell draws 3.77 mA at tt and trims to 50 ps at every corner. Its r
 row only at ff_hot, because the emitter zeros stay fixed while the trim moves the collector
 poles, so the band tilts upwards at the ss corners, and the self-heating network leaves a dip of
 about 5 ps at 0.1 GHz (design notes, Delay ripple attempts). On the extracted netlists the delay
-bench costs about 3.4 times the schematic's CPU (637 against 187 CPU-s at tt in the same run),
-and `signoff/core.toml` takes about 61 CPU-minutes, beside the lane's configuration. The lane's
+bench costs about 4.3 times the schematic's CPU (567 against 133 CPU-s at tt in the same run),
+and `signoff/core.toml` took 23 minutes of wall time beside the lane's configuration. The lane's
 benches in `signoff/aegeq.toml` still simulate the schematics of both drawn cells, which no
 longer carry wire estimates: with the extracted netlists the lane at tt took 23 minutes for its
 pre-run alone and ran out of its 40 minutes (design notes, Lane and benches).
