@@ -44,6 +44,9 @@ MARGIN = 4              # symbols simulated past the last one, for the lane's la
 STEP = 5e-12            # largest transient step
 WEIGHT_FULL_SCALE = 0.3  # differential weight voltage of full steering
 SETTLE_SYMBOL = 200
+# Nets on the lane instance xl, in the order of aegeq_lane's ports
+LANE_NETS = ["in_p", "in_n", "out_p", "out_n", "iref", "itune", "wp0p", "wp0n", "wp1p", "wp1n", "en1", "en2", "freeze",
+             "vdd", "vdig", "0"]
 # The running lane's waveforms pass more than one pole, so its timing fits are allowed twice the
 # residual of a bench drive, and print it.
 FIT_RESIDUAL = 0.3
@@ -126,7 +129,7 @@ def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp", hold=None):
         f"vdigsup vdig 0 {vdig}",
         "iiref iref 0 100u",
         f"iitune itune 0 {itune:.6e}",
-        "xl in_p in_n out_p out_n iref itune wp0p wp0n wp1p wp1n en1 en2 freeze vdd vdig 0 aegeq_lane",
+        f"xl {' '.join(LANE_NETS)} aegeq_lane",
         "",
         "* PRESET LEVELS, 100 OHM SOURCES",
     ]
@@ -319,8 +322,9 @@ def npn_nodes(env):
                 walk(model, f"{prefix}.{instance}", dict(zip(cells[model][0], resolved)))
 
     lane_ports = cells["aegeq_lane"][0]
-    top = ["in_p", "in_n", "out_p", "out_n", "iref", "itune", "wp0p", "wp0n", "wp1p", "wp1n", "en1", "en2", "freeze", "vdd", "vdig", "0"]
-    walk("aegeq_lane", "xl", dict(zip(lane_ports, top)))
+    if len(lane_ports) != len(LANE_NETS):
+        raise BenchError(f"aegeq_lane has {len(lane_ports)} ports, the bench wires {len(LANE_NETS)}")
+    walk("aegeq_lane", "xl", dict(zip(lane_ports, LANE_NETS)))
     if len(found) < 20:
         raise BenchError(f"only {len(found)} npn13G2 found in the lane")
     return found

@@ -27,6 +27,12 @@ SOURCE_R = 160           # delay cell output resistance, as the drift bench driv
 ERROR_R = 50             # error core follower output resistance
 
 
+# Every block boundary of the lane, differential
+BOUNDARIES = ["v(in_p)-v(in_n)", "v(xl.x0_p)-v(xl.x0_n)", "v(xl.x1_p)-v(xl.x1_n)", "v(xl.x2_p)-v(xl.x2_n)",
+              "v(xl.x3_p)-v(xl.x3_n)", "v(out_p)-v(out_n)", "v(xl.e_p)-v(xl.e_n)",
+              f"v({lane.REGRESSORS[0]})-v({lane.REGRESSORS[1]})", f"v({lane.REGRESSORS[2]})-v({lane.REGRESSORS[3]})"]
+
+
 class FitError(lane.BenchError):
     pass
 
@@ -71,9 +77,7 @@ def open_loop(env, itune, wcm, maps, name="open"):
     data = prbs7(OPEN_SYMBOLS)
     stop = (OPEN_SYMBOLS + 1) * lane.T
     lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1)) + lane.source_lines(env, data)
-    vectors = ["v(in_p)-v(in_n)", "v(xl.x0_p)-v(xl.x0_n)", "v(xl.x1_p)-v(xl.x1_n)", "v(xl.x2_p)-v(xl.x2_n)",
-               "v(xl.x3_p)-v(xl.x3_n)", "v(out_p)-v(out_n)", "v(xl.e_p)-v(xl.e_n)",
-               f"v({lane.REGRESSORS[0]})-v({lane.REGRESSORS[1]})", f"v({lane.REGRESSORS[2]})-v({lane.REGRESSORS[3]})"]
+    vectors = BOUNDARIES
     save = ["in_p", "in_n", "out_p", "out_n", "xl.x0_p", "xl.x0_n", "xl.x1_p", "xl.x1_n", "xl.x2_p", "xl.x2_n",
             "xl.x3_p", "xl.x3_n", "xl.e_p", "xl.e_n", *lane.REGRESSORS]
     # Without KLU, which lost this deck's operating point at ff_cold
@@ -94,10 +98,7 @@ def dc_sweep(env, itune, wcm, maps, name="sweep"):
     weights = [lane.to_weight(maps[0], 1.0), lane.to_weight(maps[1], 0.0)]
     lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1)) + [
         "vx x 0 0", "bsp sp 0 v = hlevel + v(x)", "bsn sn 0 v = hlevel - v(x)", "rsp sp in_p 50", "rsn sn in_n 50"]
-    vectors = ["v(in_p)-v(in_n)", "v(xl.x0_p)-v(xl.x0_n)", "v(xl.x1_p)-v(xl.x1_n)", "v(xl.x2_p)-v(xl.x2_n)",
-               "v(xl.x3_p)-v(xl.x3_n)", "v(out_p)-v(out_n)", "v(xl.e_p)-v(xl.e_n)",
-               f"v({lane.REGRESSORS[0]})-v({lane.REGRESSORS[1]})", f"v({lane.REGRESSORS[2]})-v({lane.REGRESSORS[3]})",
-               "(v(xl.e_p)+v(xl.e_n))/2", "(v(xl.x2_p)+v(xl.x2_n))/2"]
+    vectors = BOUNDARIES + ["(v(xl.e_p)+v(xl.e_n))/2", "(v(xl.x2_p)+v(xl.x2_n))/2"]
     control = [lane.SHUNT, f"dc vx {-SWEEP} {SWEEP + 1e-6} 0.005", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name} {' '.join(vectors)}"]
     lane.run_deck(env, name, lines, control)
