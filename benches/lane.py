@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-from measure.evm import best_phase, evm, prbs7, with_noise  # noqa: E402
+from measure.evm import best_phase, evm, prbs7, static_offset, with_noise  # noqa: E402
 from measure.skew import fit_delay, fit_error_timing  # noqa: E402
 from measure.transfer import line_fit, read_columns  # noqa: E402
 import ngspice_run  # noqa: E402
@@ -68,6 +68,7 @@ def environment():
     env["vdd"] = float(env["SIGNOFF_VDD"])
     env["vdig"] = float(env["SIGNOFF_VDIG"])
     env["corner"] = env["SIGNOFF_CORNER"]
+    env["sample"] = int(os.environ.get("SIGNOFF_SEED") or 0)
     env["cpu"] = 0.0
     env["lock"] = threading.Lock()
     return env
@@ -111,13 +112,14 @@ def echoed(text, name):
 
 # CIRCUIT
 
-def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp", hold=None):
+def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp", hold=None, offset_hold=None):
     """The lane between a 50 ohm source and its output load. wpre holds the four preset levels,
     each a number or a behavioural source's expression.
 
     With en_dc the enables are DC levels (for operating points, maps and noise) and freeze is low;
     without it the control RTL drives en1, en2 and freeze through bridges, and hold, a list of
     (time, 0 or 1) corners, drives its asynchronous hold pin (low throughout by default).
+    offset_hold, a voltage, holds the adder's offset correction for DC sweeps.
     """
     vdd, vdig = env["vdd"], env["vdig"]
     lines = [
@@ -150,6 +152,9 @@ def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp", hold=None):
         "xcl_p out_p 0 cap_cmim w=5.8u l=5.8u",
         "xcl_n out_n 0 cap_cmim w=5.8u l=5.8u",
     ]
+    if offset_hold is not None:
+        lines += ["* The offset loop would null a swept DC input, so its correction is held.",
+                  f"voffset_hold xl.xadd.oc xl.xadd.od {offset_hold:.6f}"]
     if en_dc is not None:
         lines += [f"ven1 en1 0 {en_dc[0] * vdig}", f"ven2 en2 0 {en_dc[1] * vdig}", "vfreeze freeze_s 0 0",
                   "rfreeze freeze_s freeze 1k"]
@@ -171,8 +176,14 @@ def lane_lines(env, itune, wpre, en_dc=None, ctrl="ctrl.vvp", hold=None):
             "* default half level its latch is undecided and the operating point fails.",
             "astatus [dfreeze dadapt] [dfreezea dadapta] dac_status",
             f".model dac_status dac_bridge out_low=0 out_high={vdig} out_undef=0 t_rise=50p t_fall=50p",
-            "rdrv1 den1a en1 1k",
-            "rdrv2 den2a en2 1k",
+            "* d_cosim's outputs read low in the operating point, while the controller in reset holds",
+            "* en1 and en2 high. A power-on level holds both high until the reset pulse has taken",
+            "* effect, so the run starts from the preset with the adder's offset loop settled on it.",
+            f"vpor por 0 pwl(0 {vdig} 1n {vdig} 1.05n 0)",
+            "ben1 den1p 0 v = max(v(den1a), v(por))",
+            "ben2 den2p 0 v = max(v(den2a), v(por))",
+            "rdrv1 den1p en1 1k",
+            "rdrv2 den2p en2 1k",
             "rdrv3 dfreezea freeze 1k",
             "rdrv4 dadapta adapt 1k",
         ]
@@ -190,8 +201,13 @@ def hold_corners(hold):
 
 
 def source_lines(env, data):
-    """PRBS7 through 1 + 0.3 z^-1/2, from 50 ohm, twice the received swing open-circuit."""
+    """PRBS7 through 1 + 0.3 z^-1/2, from 50 ohm, twice the received swing open-circuit.
+
+    The first symbol is sent as rest, so the operating point sees the input at H, as between
+    symbols of balanced data; otherwise the offset loop would settle on half a symbol.
+    """
     grid = np.arange(0, (len(data) + 1) * T + 1e-15, EDGE / 2)
+    data = np.concatenate([[0.0], np.asarray(data, dtype=float)[1:]])
     received = A * (nrz(grid, data) + ECHO * nrz(grid - T / 2, data))
     # Only the corners of the waveform, because every PWL point is a forced time step.
     bend = np.abs(np.diff(received, 2)) > 1e-9
@@ -235,12 +251,15 @@ def trim(env):
 
 
 def operating_point(env, itune):
+    """wcm, and the adder's offset correction with both weights at zero and the input at rest."""
     lines = lane_lines(env, itune, [env["vdd"] - 1.4] * 4, en_dc=(1, 1)) + dc_source_lines(env)
-    text = run_deck(env, "op", lines, [SHUNT, "op", "let wcm = v(xl.wcm)", "echo wcm_v = $&wcm"])
-    return echoed(text, "wcm_v")
+    control = [SHUNT, "op", "let wcm = v(xl.wcm)", "echo wcm_v = $&wcm", "let correction = v(xl.xadd.oc) - v(xl.xadd.od)",
+               "echo correction_v = $&correction"]
+    text = run_deck(env, "op", lines, control)
+    return echoed(text, "wcm_v"), echoed(text, "correction_v")
 
 
-def weight_map(env, itune, wcm):
+def weight_map(env, itune, wcm, correction):
     """DC gain from the pins to the output against each tap's differential weight, the other at zero.
 
     One DC sweep of a control voltage s walks tap 0's weight out from zero to each side and back,
@@ -265,7 +284,7 @@ def weight_map(env, itune, wcm):
         return "pwl(v(s), " + ", ".join(f"{index},{point[column]:.6f}" for index, point in enumerate(points)) + ")"
 
     wpre = [f"{wcm:.6f} + v(wd0) / 2", f"{wcm:.6f} - v(wd0) / 2", f"{wcm:.6f} + v(wd1) / 2", f"{wcm:.6f} - v(wd1) / 2"]
-    lines = lane_lines(env, itune, wpre, en_dc=(1, 1)) + [
+    lines = lane_lines(env, itune, wpre, en_dc=(1, 1), offset_hold=correction) + [
         "vs s 0 0", f"bx x 0 v = {pwl(2)}", f"bwd0 wd0 0 v = {pwl(0)}", f"bwd1 wd1 0 v = {pwl(1)}",
         "bsp sp 0 v = hlevel + v(x)", "bsn sn 0 v = hlevel - v(x)", "rsp sp in_p 50", "rsn sn in_n 50"]
     control = [SHUNT, f"dc vs 0 {len(points) - 1} 1", "set wr_singlescale", "set wr_vecnames",
@@ -541,8 +560,11 @@ def main():
     env = environment()
     compile_ctrl(env)
     itune = trim(env)
-    wcm = operating_point(env, itune)
-    maps = weight_map(env, itune, wcm)
+    wcm, correction = operating_point(env, itune)
+    maps = weight_map(env, itune, wcm, correction)
+    # A mismatch sample is judged on the lane's own figures. The model, the release step and the
+    # held run are compared and shown at the nominal corners, so a sample leaves them out.
+    nominal = env["sample"] == 0
 
     prerun_symbols = PRERUN_PERIODS * PERIOD
     data = prbs7(int(round(LATEST_START / T)) + prerun_symbols + MARGIN + 1)
@@ -555,7 +577,7 @@ def main():
         prerunning = single.submit(transient, env, "prerun", itune, presets(wcm, start_weights), data,
                                    LATEST_START + (prerun_symbols + MARGIN) * T, monitor=False)
         fitting = dict(env, cpu=0.0, lock=threading.Lock())
-        params = model_fit.fit_all(fitting, itune, wcm, maps, pair)
+        params = model_fit.fit_all(fitting, itune, wcm, maps, pair) if nominal else None
         _, pre = prerunning.result()
     env["cpu"] += fitting["cpu"]
     start = symbol_start(pre, env["vdig"])
@@ -577,25 +599,71 @@ def main():
     with ThreadPoolExecutor(max_workers=4) as pool:
         running = pool.submit(transient, env, "evmrun", itune, presets(wcm, half), data,
                               LATEST_START + (SYMBOLS + MARGIN) * T)
-        releasing = pool.submit(release_step, env, itune, wcm, half)
+        releasing = pool.submit(release_step, env, itune, wcm, half) if nominal else None
         noisy = pool.submit(noise, env, itune, wcm, converged)
-        holding = pool.submit(held_run, env, itune, wcm, converged, data) if env["corner"] == "tt" else None
+        holding = pool.submit(held_run, env, itune, wcm, converged, data) if nominal and env["corner"] == "tt" else None
         text, run = running.result()
-        step, glitch = releasing.result()
+        step, glitch = releasing.result() if releasing else (None, None)
         noise_rms = noisy.result()
         held = holding.result() if holding else None
     if abs(symbol_start(run, env["vdig"]) - start) > T / 2:
         raise BenchError("the two runs released at different symbols")
     raw_evm = evm(run["t"], run["y"], sent, start, T, phase, A, SYMBOLS - 99, SYMBOLS, lag)
+    offset = static_offset(run["t"], run["y"], sent, start, T, phase, A, SYMBOLS - 99, SYMBOLS, lag)
     settle = []
     for key, table, final in (("w0", maps[0], h0), ("w1", maps[1], h1)):
         at = window_mean(run, key, start, SETTLE_SYMBOL - 5, SETTLE_SYMBOL + 5)
         settle.append(abs(float(to_h(table, at)) - final))
     path, skews, residual = timing(run, start, maps)
     power = env["vdd"] * echoed(text, "ivdd_a") + env["vdig"] * echoed(text, "ivdig_a")
+    model = compare_model(env, lane_model, params, pre, start, sent, data, start_weights, half, noise_rms, raw_evm,
+                          fitting["cpu"]) if nominal else None
 
-    # MODEL ON THE SAME STIMULUS AND PRESETS
-    # Its preset opens with the transistors' switches; its phase comes from its own pre-run.
+    print(f"itune_ua = {itune * 1e6:.2f}")
+    print(f"wcm_v = {wcm:.4f}")
+    print(f"offset_correction_v = {correction:.4f}")
+    print(f"h0 = {h0:.4f}")
+    print(f"h1 = {h1:.4f}")
+    print(f"h1_over_h0 = {h1 / h0:.4f}")
+    print(f"prerun_drift_pct = {100 * drift / abs(h0):.3f}")
+    print(f"prerun_evm_pct = {100 * pre_evm:.3f}")
+    print(f"phase_ps = {phase * 1e12:.1f}")
+    print(f"lag_symbols = {lag}")
+    print(f"noise_uv = {noise_rms * 1e6:.1f}")
+    print(f"evm_raw_pct = {100 * raw_evm:.3f}")
+    print(f"evm_pct = {100 * with_noise(raw_evm, noise_rms, A):.3f}")
+    print(f"xeq_offset_mv = {1000 * offset:.3f}")
+    print(f"settle_pct = {100 * max(settle) / abs(h0):.3f}")
+    print(f"w0_move_pct = {movement(run, start, 'w0', maps[0], h0):.3f}")
+    print(f"w1_move_pct = {movement(run, start, 'w1', maps[1], h0):.3f}")
+    print(f"overshoot_pct = {step_overshoot(run, start, maps[0], h0 / 2, h0):.2f}")
+    if step is not None:
+        print(f"release_step_pct = {step:.3f}")
+        print(f"release_glitch_pct = {glitch:.3f}")
+    print(f"path_delay_ps = {path * 1e12:.2f}")
+    print(f"regressor0_skew_ps = {skews[0] * 1e12:.2f}")
+    print(f"regressor1_skew_ps = {skews[1] * 1e12:.2f}")
+    print(f"timing_fit_residual_pct = {100 * residual:.1f}")
+    print(f"vce_max_v = {echoed(text, 'vce_hi_v'):.4f}")
+    print(f"vce_min_v = {echoed(text, 'vce_lo_v'):.4f}")
+    print(f"vcb_min_v = {echoed(text, 'vcb_lo_v'):.4f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    if model:
+        for name, value in model.items():
+            print(f"{name} = {value}")
+    if held:
+        print(f"held_move_pct = {held[0]:.4f}")
+        print(f"held_release_pct = {held[1]:.4f}")
+    print(f"cpu_s = {env['cpu']:.1f}")
+    np.savez(env["folder"] / "lane_waves.npz", t=run["t"], y=run["y"], w0=run["w0"], w1=run["w1"], sent=sent,
+             start=start, period=T, phase=phase, lag=lag, pre_w0=pre["w0"], pre_w1=pre["w1"], pre_t=pre["t"],
+             h_table0=maps[0], h_table1=maps[1])
+
+
+def compare_model(env, lane_model, params, pre, start, sent, data, start_weights, half, noise_rms, raw_evm, fit_cpu):
+    """The model on the same stimulus and presets; its preset opens with the transistors' switches
+    and its phase comes from its own pre-run. Returns its printed figures."""
+    prerun_symbols = PRERUN_PERIODS * PERIOD
     lane_model.compile_model(env["folder"])
     opened = release_time(pre, env["vdig"]) + RELEASE_DELAY
     model_cpu = [0.0]
@@ -613,46 +681,10 @@ def main():
                     model_lag)
     # The model is silent, so it takes the transistors' .noise estimate in quadrature as the lane's EVM does
     model_evm = with_noise(model_raw, noise_rms, A)
-
-    print(f"itune_ua = {itune * 1e6:.2f}")
-    print(f"wcm_v = {wcm:.4f}")
-    print(f"h0 = {h0:.4f}")
-    print(f"h1 = {h1:.4f}")
-    print(f"h1_over_h0 = {h1 / h0:.4f}")
-    print(f"prerun_drift_pct = {100 * drift / abs(h0):.3f}")
-    print(f"prerun_evm_pct = {100 * pre_evm:.3f}")
-    print(f"phase_ps = {phase * 1e12:.1f}")
-    print(f"lag_symbols = {lag}")
-    print(f"noise_uv = {noise_rms * 1e6:.1f}")
-    print(f"evm_raw_pct = {100 * raw_evm:.3f}")
-    print(f"evm_pct = {100 * with_noise(raw_evm, noise_rms, A):.3f}")
-    print(f"settle_pct = {100 * max(settle) / abs(h0):.3f}")
-    print(f"w0_move_pct = {movement(run, start, 'w0', maps[0], h0):.3f}")
-    print(f"w1_move_pct = {movement(run, start, 'w1', maps[1], h0):.3f}")
-    print(f"overshoot_pct = {step_overshoot(run, start, maps[0], h0 / 2, h0):.2f}")
-    print(f"release_step_pct = {step:.3f}")
-    print(f"release_glitch_pct = {glitch:.3f}")
-    print(f"path_delay_ps = {path * 1e12:.2f}")
-    print(f"regressor0_skew_ps = {skews[0] * 1e12:.2f}")
-    print(f"regressor1_skew_ps = {skews[1] * 1e12:.2f}")
-    print(f"timing_fit_residual_pct = {100 * residual:.1f}")
-    print(f"vce_max_v = {echoed(text, 'vce_hi_v'):.4f}")
-    print(f"vce_min_v = {echoed(text, 'vce_lo_v'):.4f}")
-    print(f"vcb_min_v = {echoed(text, 'vcb_lo_v'):.4f}")
-    print(f"power_mw = {power * 1e3:.2f}")
-    print(f"model_evm_raw_pct = {100 * model_raw:.3f}")
-    print(f"model_evm_pct = {100 * model_evm:.3f}")
-    print(f"model_gap_pts = {100 * abs(model_evm - with_noise(raw_evm, noise_rms, A)):.3f}")
-    print(f"model_h1_over_h0 = {model_h[1] / model_h[0]:.4f}")
-    print(f"model_fit_cpu_s = {fitting['cpu']:.1f}")
-    print(f"model_run_cpu_s = {model_cpu[0]:.1f}")
-    if held:
-        print(f"held_move_pct = {held[0]:.4f}")
-        print(f"held_release_pct = {held[1]:.4f}")
-    print(f"cpu_s = {env['cpu']:.1f}")
-    np.savez(env["folder"] / "lane_waves.npz", t=run["t"], y=run["y"], w0=run["w0"], w1=run["w1"], sent=sent,
-             start=start, period=T, phase=phase, lag=lag, pre_w0=pre["w0"], pre_w1=pre["w1"], pre_t=pre["t"],
-             h_table0=maps[0], h_table1=maps[1])
+    return {"model_evm_raw_pct": f"{100 * model_raw:.3f}", "model_evm_pct": f"{100 * model_evm:.3f}",
+            "model_gap_pts": f"{100 * abs(model_evm - with_noise(raw_evm, noise_rms, A)):.3f}",
+            "model_h1_over_h0": f"{model_h[1] / model_h[0]:.4f}", "model_fit_cpu_s": f"{fit_cpu:.1f}",
+            "model_run_cpu_s": f"{model_cpu[0]:.1f}"}
 
 
 if __name__ == "__main__":

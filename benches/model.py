@@ -53,8 +53,8 @@ def main():
     env = lane.environment()
     itune = lane.trim(env)
     trim_cpu = env["cpu"]
-    wcm = lane.operating_point(env, itune)
-    maps = lane.weight_map(env, itune, wcm)
+    wcm, correction = lane.operating_point(env, itune)
+    maps = lane.weight_map(env, itune, wcm, correction)
     with ThreadPoolExecutor(max_workers=2) as pool:
         params = fit.fit_all(env, itune, wcm, maps, pool)
     fit_cpu = env["cpu"] - trim_cpu

@@ -33,6 +33,8 @@ vw1n w1n wcm 0
 xtap0 x0_p x0_n w0p w0n o_p o_n nb pb vdd vss_t0 aegeq_tapmul
 xtap1 x0_p x0_n w1p w1n o_p o_n nb pb vdd vss_t1 aegeq_tapmul
 xadd o_p o_n y_p y_n nb vdd vss_add aegeq_adder
+* The adder's offset loop would null the swept input, so it is held at no correction.
+voffset_hold xadd.oc xadd.od 0
 vm_t0 vss_t0 0 0
 vm_t1 vss_t1 0 0
 vm_add vss_add 0 0

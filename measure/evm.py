@@ -50,6 +50,22 @@ def evm(time, output, symbols, start, period, phase, amplitude, first, last, lag
     return float(math.sqrt(np.mean((received - amplitude * sent) ** 2)) / amplitude)
 
 
+def static_offset(time, output, symbols, start, period, phase, amplitude, first, last, lag=0):
+    """Mean error of symbols first..last against amplitude times the sent symbol, in volts.
+
+    The samples are taken as evm takes them, so this is the part of the EVM that a DC offset of
+    the output carries.
+    """
+    if not amplitude > 0 or not period > 0:
+        raise ValueError("amplitude and period must be positive")
+    if not 1 <= first <= last or last - lag > len(symbols) or first - lag < 1:
+        raise ValueError("the symbol range does not fit the data")
+    numbers = np.arange(first, last + 1)
+    received = sample(time, output, start + (numbers - 1) * period + phase)
+    sent = np.asarray(symbols, dtype=float)[numbers - lag - 1]
+    return float(np.mean(received - amplitude * sent))
+
+
 def best_phase(time, output, symbols, start, period, amplitude, first, last, steps=50, lags=(0, 1, 2), phases=None):
     """The sampling phase and lag with the lowest EVM over symbols first..last: (phase, lag, evm).
 

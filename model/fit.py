@@ -94,9 +94,13 @@ def open_loop(env, itune, wcm, maps, name="open"):
 
 
 def dc_sweep(env, itune, wcm, maps, name="sweep"):
-    """DC transfer of every block at h0 = 1, h1 = 0, the input swept over +-SWEEP."""
+    """DC transfer of every block at h0 = 1, h1 = 0, the input swept over +-SWEEP.
+
+    The adder's offset loop is held at no correction, which is where it rests at the nominal
+    corners that the model is fitted at.
+    """
     weights = [lane.to_weight(maps[0], 1.0), lane.to_weight(maps[1], 0.0)]
-    lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1)) + [
+    lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1), offset_hold=0.0) + [
         "vx x 0 0", "bsp sp 0 v = hlevel + v(x)", "bsn sn 0 v = hlevel - v(x)", "rsp sp in_p 50", "rsn sn in_n 50"]
     vectors = BOUNDARIES + ["(v(xl.e_p)+v(xl.e_n))/2", "(v(xl.x2_p)+v(xl.x2_n))/2"]
     control = [lane.SHUNT, f"dc vx {-SWEEP} {SWEEP + 1e-6} 0.005", "set wr_singlescale", "set wr_vecnames",

@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 
 module aegeq_ctrl #(
-    parameter int PRESET_CYCLES = 64
+    parameter int PRESET_CYCLES = 4096  // 8.2 us at 500 MHz, past five time constants of the adder's offset loop
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure.evm import best_phase, evm, prbs7, sample, with_noise  # noqa: E402
+from measure.evm import best_phase, evm, prbs7, sample, static_offset, with_noise  # noqa: E402
 
 A = 0.1
 T = 100e-12
@@ -110,3 +110,32 @@ def test_missing_or_garbled_input_fails():
         sample(time, value, [time[-1] + T])
     with pytest.raises(ValueError):
         evm(time, value, symbols, 0.0, T, T / 2, 0.0, 201, 290)
+
+
+def test_static_offset_reads_a_known_shift_of_either_sign():
+    symbols = prbs7(300)
+    time, value = nrz(symbols, A)
+    for shift in (0.012, -0.005):
+        found = static_offset(time, value + shift, symbols, 0.0, T, T / 2, A, 201, 290)
+        assert found == pytest.approx(shift, abs=1e-9)
+
+
+def test_static_offset_is_not_fooled_by_gain_or_sign():
+    # A halved or inverted output over balanced data carries no mean error, only gain error
+    symbols = prbs7(254)
+    for amplitude in (A / 2, -A):
+        time, value = nrz(symbols, amplitude)
+        assert abs(static_offset(time, value, symbols, 0.0, T, T / 2, A, 1, 254)) < 0.02 * A
+
+
+def test_static_offset_refuses_a_bad_range_or_waveform():
+    symbols = prbs7(300)
+    time, value = nrz(symbols, A)
+    with pytest.raises(ValueError):
+        static_offset(time, value, symbols, 0.0, T, T / 2, A, 201, 400)
+    with pytest.raises(ValueError):
+        static_offset(time, value, symbols, 0.0, T, T / 2, 0.0, 201, 290)
+    broken = value.copy()
+    broken[5000] = np.nan
+    with pytest.raises(ValueError):
+        static_offset(time, broken, symbols, 0.0, T, T / 2, A, 201, 290)
