@@ -315,6 +315,12 @@ def to_weight(table, h):
     return float(np.interp(h, table[:, 1], table[:, 0]))
 
 
+def within_map(maps, *runs):
+    """True where every weight of the runs lies inside its tap's weight map."""
+    return all(maps[tap][0, 0] <= np.min(run[key]) and np.max(run[key]) <= maps[tap][-1, 0]
+               for run in runs for tap, key in ((0, "w0"), (1, "w1")))
+
+
 def npn_nodes(env):
     """Collector, base and emitter vectors of every npn13G2 under the lane instance xl."""
     text = env["SIGNOFF_NETLIST"]
@@ -582,12 +588,9 @@ def main():
     env["cpu"] += fitting["cpu"]
     start = symbol_start(pre, env["vdig"])
     sent = data[int(round(start / T)):]
-    periods = []
-    for first in (prerun_symbols - 2 * PERIOD + 1, prerun_symbols - PERIOD + 1):
-        weights = [window_mean(pre, key, start, first, first + PERIOD - 1) for key in ("w0", "w1")]
-        periods.append((weights, [float(to_h(maps[0], weights[0])), float(to_h(maps[1], weights[1]))]))
-    converged, (h0, h1) = periods[-1]
-    drift = max(abs(now - before) for now, before in zip(periods[1][1], periods[0][1]))
+    periods = [[window_mean(pre, key, start, first, first + PERIOD - 1) for key in ("w0", "w1")]
+               for first in (prerun_symbols - 2 * PERIOD + 1, prerun_symbols - PERIOD + 1)]
+    converged = periods[-1]
     phase, lag, pre_evm = best_phase(pre["t"], pre["y"], sent, start, T, A, prerun_symbols - PERIOD + 1,
                                      prerun_symbols)
 
@@ -610,11 +613,21 @@ def main():
         raise BenchError("the two runs released at different symbols")
     raw_evm = evm(run["t"], run["y"], sent, start, T, phase, A, SYMBOLS - 99, SYMBOLS, lag)
     offset = static_offset(run["t"], run["y"], sent, start, T, phase, A, SYMBOLS - 99, SYMBOLS, lag)
-    settle = []
-    for key, table, final in (("w0", maps[0], h0), ("w1", maps[1], h1)):
-        at = window_mean(run, key, start, SETTLE_SYMBOL - 5, SETTLE_SYMBOL + 5)
-        settle.append(abs(float(to_h(table, at)) - final))
-    path, skews, residual = timing(run, start, maps)
+
+    # WEIGHT FIGURES
+    # A mismatch sample whose weights have walked out of the weight map still has its EVM, which
+    # its rows judge. Its figures in h are left out, and it prints weights_in_map = 0.
+    mapped = within_map(maps, pre, run)
+    if not (mapped or env["sample"]):
+        raise BenchError("a weight lies outside the mapped range")
+    if mapped:
+        (h0, h1), before = ([float(to_h(maps[tap], weights[tap])) for tap in (0, 1)] for weights in periods[::-1])
+        drift = max(abs(now - then) for now, then in zip((h0, h1), before))
+        settle = []
+        for key, table, final in (("w0", maps[0], h0), ("w1", maps[1], h1)):
+            at = window_mean(run, key, start, SETTLE_SYMBOL - 5, SETTLE_SYMBOL + 5)
+            settle.append(abs(float(to_h(table, at)) - final))
+        path, skews, residual = timing(run, start, maps)
     power = env["vdd"] * echoed(text, "ivdd_a") + env["vdig"] * echoed(text, "ivdig_a")
     model = compare_model(env, lane_model, params, pre, start, sent, data, start_weights, half, noise_rms, raw_evm,
                           fitting["cpu"]) if nominal else None
@@ -622,10 +635,14 @@ def main():
     print(f"itune_ua = {itune * 1e6:.2f}")
     print(f"wcm_v = {wcm:.4f}")
     print(f"offset_correction_v = {correction:.4f}")
-    print(f"h0 = {h0:.4f}")
-    print(f"h1 = {h1:.4f}")
-    print(f"h1_over_h0 = {h1 / h0:.4f}")
-    print(f"prerun_drift_pct = {100 * drift / abs(h0):.3f}")
+    print(f"w0_v = {converged[0]:.4f}")
+    print(f"w1_v = {converged[1]:.4f}")
+    print(f"weights_in_map = {int(mapped)}")
+    if mapped:
+        print(f"h0 = {h0:.4f}")
+        print(f"h1 = {h1:.4f}")
+        print(f"h1_over_h0 = {h1 / h0:.4f}")
+        print(f"prerun_drift_pct = {100 * drift / abs(h0):.3f}")
     print(f"prerun_evm_pct = {100 * pre_evm:.3f}")
     print(f"phase_ps = {phase * 1e12:.1f}")
     print(f"lag_symbols = {lag}")
@@ -633,17 +650,19 @@ def main():
     print(f"evm_raw_pct = {100 * raw_evm:.3f}")
     print(f"evm_pct = {100 * with_noise(raw_evm, noise_rms, A):.3f}")
     print(f"xeq_offset_mv = {1000 * offset:.3f}")
-    print(f"settle_pct = {100 * max(settle) / abs(h0):.3f}")
-    print(f"w0_move_pct = {movement(run, start, 'w0', maps[0], h0):.3f}")
-    print(f"w1_move_pct = {movement(run, start, 'w1', maps[1], h0):.3f}")
-    print(f"overshoot_pct = {step_overshoot(run, start, maps[0], h0 / 2, h0):.2f}")
+    if mapped:
+        print(f"settle_pct = {100 * max(settle) / abs(h0):.3f}")
+        print(f"w0_move_pct = {movement(run, start, 'w0', maps[0], h0):.3f}")
+        print(f"w1_move_pct = {movement(run, start, 'w1', maps[1], h0):.3f}")
+        print(f"overshoot_pct = {step_overshoot(run, start, maps[0], h0 / 2, h0):.2f}")
     if step is not None:
         print(f"release_step_pct = {step:.3f}")
         print(f"release_glitch_pct = {glitch:.3f}")
-    print(f"path_delay_ps = {path * 1e12:.2f}")
-    print(f"regressor0_skew_ps = {skews[0] * 1e12:.2f}")
-    print(f"regressor1_skew_ps = {skews[1] * 1e12:.2f}")
-    print(f"timing_fit_residual_pct = {100 * residual:.1f}")
+    if mapped:
+        print(f"path_delay_ps = {path * 1e12:.2f}")
+        print(f"regressor0_skew_ps = {skews[0] * 1e12:.2f}")
+        print(f"regressor1_skew_ps = {skews[1] * 1e12:.2f}")
+        print(f"timing_fit_residual_pct = {100 * residual:.1f}")
     print(f"vce_max_v = {echoed(text, 'vce_hi_v'):.4f}")
     print(f"vce_min_v = {echoed(text, 'vce_lo_v'):.4f}")
     print(f"vcb_min_v = {echoed(text, 'vcb_lo_v'):.4f}")

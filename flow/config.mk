@@ -7,7 +7,7 @@ export DESIGN_NAME     = aegeq_ctrl
 export DESIGN_NICKNAME = aegeq_ctrl
 export PLATFORM        = ihp-sg13g2
 
-# PRESET_CYCLES stays at the RTL's default of 4096.
+# PRESET_CYCLES stays at the RTL's default of 1024.
 export VERILOG_FILES = $(AEGEQ_ROOT)/rtl/aegeq_ctrl.sv
 export SDC_FILE      = $(AEGEQ_ROOT)/flow/aegeq_ctrl.sdc
 # SDC_FILE is unset by the clock tree stage; post_cts.tcl reads this one.

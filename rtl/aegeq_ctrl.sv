@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 
 module aegeq_ctrl #(
-    parameter int PRESET_CYCLES = 4096  // 8.2 us at 500 MHz, past five time constants of the adder's offset loop
+    parameter int PRESET_CYCLES = 1024  // 2 us at 500 MHz, about 20 time constants of the adder's offset loop
 ) (
     input  logic clk,
     input  logic rst_n,

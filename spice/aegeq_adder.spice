@@ -33,9 +33,11 @@ xn_tail2 tail2 nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20
 * OFFSET LOOP
 * Both stages are DC coupled, so the tap quads' and the stages' own offsets reach y amplified, up
 * to about 50 mV a side under mismatch. A slow Gm-C loop takes y's mean back into o through a
-* correction pair. Its unity-gain frequency of about 1 MHz lies far under PRBS7's lowest line
-* (79 MHz), so the data passes, while the offset falls to that of the loop's own input stage. The
-* loop settles while the weights are preset, which takes several microseconds.
+* correction pair. Its unity-gain frequency of 1.7 to 4.1 MHz over the corners lies far under
+* PRBS7's lowest line (79 MHz), so the data passes, while the offset falls to that of the loop's
+* own input stage. It must still follow the offset that the tap quads add as the weights move,
+* which a loop ten times slower did not, and the weights then walked off. The loop settles in
+* about 1 us while the weights are preset.
 xr_sp y_p sf_p vss rhigh w=0.5u l=6.7u b=0                                    ; 20 kohm, keeps the sense load off y
 xr_sn y_n sf_n vss rhigh w=0.5u l=6.7u b=0
 xc_s sf_p sf_n cap_cmim w=18.3u l=18.3u                                      ; 0.5 pF, 8 MHz pole keeps the data out of the OTA's small linear range
@@ -51,12 +53,12 @@ xn_fp fo_p nb vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_fn fo_n nb vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * A higher y_p pulls od down, so the mirror raises oc and the correction pair sinks more from o_p.
-xn_oa od fo_p ot vss sg13_hv_nmos w=20u l=5u as=3.4p ad=3.4p ps=20.7u pd=20.7u     ; 100 um2 for matching, weak inversion at 1 uA
+xn_oa od fo_p ot vss sg13_hv_nmos w=20u l=5u as=3.4p ad=3.4p ps=20.7u pd=20.7u     ; 100 um2 for matching, weak inversion at 4 uA
 xn_ob oc fo_n ot vss sg13_hv_nmos w=20u l=5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xn_ot ot nb vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; 2 uA
-xp_ma od od vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp_mb oc od vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xc_oc oc vdd cap_cmim w=44.7u l=44.7u                                        ; 3 pF, sets the unity-gain frequency with the OTA's 30 uS
+xn_ot ot nb vss vss sg13_hv_nmos w=1u l=1.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 8 uA
+xp_ma od od vdd vdd sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.7u pd=32.7u      ; low VSG keeps od high enough for the correction tail at 2.25 V and 0 C
+xp_mb oc od vdd vdd sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xc_oc oc vdd cap_cmim w=25.8u l=25.8u                                        ; 1 pF with the correction pair's gates sets the unity-gain frequency
 
 * oc sits on od when the loop has nothing to correct, so od is the pair's reference.
 xn_ca o_p oc ct vss sg13_hv_nmos w=40u l=1u ng=4 as=4.8p ad=4.8p ps=44.8u pd=44.8u  ; 225 uA, 0.35 V of oc steers it fully

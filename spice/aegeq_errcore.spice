@@ -94,13 +94,23 @@ xq_42 c_n sq_n q_b vss npn13G2 Nx=1
 xq_43 c_n sq_n q_b vss npn13G2 Nx=1
 xq_44 c_n sq_n q_b vss npn13G2 Nx=1
 xr_cc vdd c_c vss rppd w=2u l=1.27u b=0                                      ; 200 ohm
-xr_cp c_c c_p vss rppd w=1u l=2.44u b=0                                      ; 700 ohm, c at vdd - 0.55 V
-xr_cn c_c c_n vss rppd w=1u l=2.44u b=0
+* The loads are wide, because their mismatch lands on e whatever x_eq does.
+xr_cp c_c c_p vss rppd w=4u l=9.55u b=0                                      ; 700 ohm, c at vdd - 0.55 V
+xr_cn c_c c_n vss rppd w=4u l=9.55u b=0
 
 * OUTPUT FOLLOWERS
 * e sits at vdd - 0.55 V - VBE, near wcm, which leaves the gradient multipliers' PMOS tails 0.4 V.
-xq_op vdd c_p e_p vss npn13G2 Nx=2
-xq_on vdd c_n e_n vss npn13G2 Nx=2
+* Four units a side, because each npn13G2 instance draws its own area error and e carries it as
+* an offset. With the data running, e's offset times the regressors' own offset at the gradient
+* quads is a static gradient, which walked the weights off under mismatch.
+xq_op1 vdd c_p e_p vss npn13G2 Nx=1
+xq_op2 vdd c_p e_p vss npn13G2 Nx=1
+xq_op3 vdd c_p e_p vss npn13G2 Nx=1
+xq_op4 vdd c_p e_p vss npn13G2 Nx=1
+xq_on1 vdd c_n e_n vss npn13G2 Nx=1
+xq_on2 vdd c_n e_n vss npn13G2 Nx=1
+xq_on3 vdd c_n e_n vss npn13G2 Nx=1
+xq_on4 vdd c_n e_n vss npn13G2 Nx=1
 xn_op e_p nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=6   ; 600 uA, drives both PMOS pairs
 xn_on e_n nb vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u m=6
 
