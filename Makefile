@@ -5,7 +5,7 @@ LANE_OUT := build/lane
 MODEL_OUT := build/model
 MODEL_TT := build/model_tt/spec/model/tt
 
-.PHONY: all test check signoff lane ctrl flow tapmul layout clean model-converge model-echo model-amplitude
+.PHONY: all test check signoff lane lane-mismatch ctrl flow tapmul layout clean model-converge model-echo model-amplitude
 
 all: test
 
@@ -38,6 +38,14 @@ test: check signoff
 lane:
 	signoff sim $(CONFIG) lane --corner tt --out $(LANE_OUT)
 	$(PYTHON) scripts/plot_lane.py $(LANE_OUT)/spec/lane/tt/lane_waves.npz $(LANE_OUT)
+
+# LANE UNDER MISMATCH
+# Six fixed-seed samples at 2.25 V and 0 C and three at tt, each from half its own converged
+# weights; CI runs the first two of each. The table lists every sample, failures too.
+lane-mismatch:
+	signoff sim $(CONFIG) lane_mismatch --corner ss_cold --samples 6 --out build/lane_mismatch/ss_cold; \
+	signoff sim $(CONFIG) lane_mismatch --corner tt --samples 3 --out build/lane_mismatch/tt; \
+	$(PYTHON) scripts/mismatch_table.py build/lane_mismatch | tee build/lane_mismatch/table.txt
 
 tapmul:
 	signoff sim $(CONFIG) tapmul --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/tapmul

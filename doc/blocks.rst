@@ -52,7 +52,7 @@ aegeq_bias    iref itune nb pb ntune wcm vdd vss                     bandgap V/R
 aegeq_input   in_p in_n x0_p x0_n nb vdd vss                         50 ohm terminations, CE stage
 aegeq_delay   a_p a_n x_p x_n xf_p xf_n ntune nb vdd vss             T/2 delay, CE output and EF output
 aegeq_tapmul  d_p d_n w_p w_n o_p o_n nb pb vdd vss                  data times weight, current out
-aegeq_adder   o_p o_n y_p y_n nb vdd vss                             common loads and CE gain stage
+aegeq_adder   o_p o_n y_p y_n nb vdd vss                             common loads, two CE stages, offset loop
 aegeq_errcore y_p y_n e_p e_n nb pb vdd vss                          e = x_eq (A^2 - x_eq^2)
 aegeq_gradmul e_p e_n r_p r_n rx_p rx_n g_p g_n nb pb vdd vss        g = e (r - 0.7 rx) on resistive loads
 aegeq_integ   g_p g_n w_p w_n wpre_p wpre_n en1 en2 freeze wcm nb pb Gm-C integrator, preset, hold, shifters
@@ -109,6 +109,36 @@ stage. Every lag in that path counts against the loop's fast mode: the folded pa
 (about 70 ps), the gradient node with the OTA's 48 um2 input pair (about 200 ps) and the OTA's
 second pole (0.62 to 0.86 GHz over corners). The loop gain is set by C_int (0.25 pF) together
 with about 1.2 pF of switches and weight-pair gates on each weight node.
+
+Offsets
+-------
+
+The adder's two gain stages, the delay line and the error core are all DC coupled, so an offset
+anywhere on the way reaches x_eq, e and the gradient quads. With the kit's mismatch the tap quads'
+and the adder's own offsets put x_eq up to about 50 mV a side off zero, and e and the gradient
+followed. A slow loop in the adder takes y's mean back into the summing node:
+
+- y passes 20 kohm a side into a 0.5 pF filter (8 MHz) and four-unit npn followers, which drive
+  an hv NMOS pair in weak inversion (4 uA a side) with a PMOS mirror. The pair integrates onto
+  1 pF at node oc.
+- A correction pair with a 0.45 mA tail, gates at oc and at the mirror's diode node od, sinks the
+  correction from o_p and o_n. It covers about 220 mV of offset at y. The common loads (114 ohm)
+  and the first stage's degeneration (50 ohm) are scaled so that o's level and the tap gain are
+  those of the adder without the pair.
+- The loop's unity-gain frequency is 1.7 to 4.1 MHz over the corners, with 65 to 74 degrees of
+  phase margin and 41 to 44 dB of DC gain (offset bench). PRBS7's lowest line is at 79 MHz, so the
+  data passes. A loop ten times slower did not follow the offset that the tap quads add as the
+  weights move, and the weights walked off.
+- What remains at x_eq is the loop's own input offset, within 3 mV a side in 39 of 40 samples at
+  2.25 V and 0 C (offset bench).
+- The loop settles in about 1 us. The controller's preset lasts 1024 cycles (2 us), so the loop
+  has settled when the weights are released.
+- In a DC sweep the loop would null the swept input. The tapmul bench therefore holds its
+  correction at zero, and the lane's weight map holds it at its operating point.
+
+With the data running, e's own offset times the regressors' offset at the gradient quads is a
+static gradient. The error core's loads have 16 times the area of the first cut and its output
+followers four units a side, because that part of e's offset stays whatever x_eq does.
 
 Preset and hold
 ---------------
