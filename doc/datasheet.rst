@@ -48,7 +48,7 @@ port         direction function
 clk          input     500 MHz
 rst_n        input     asynchronous reset, low active; a reset restarts the preset
 hold         input     asynchronous; freezes both weights after a two-flop synchroniser
-en1, en2     output    preset and input short; en1 falls after PRESET_CYCLES, en2 one clock later
+en1, en2     output    preset and input short; en1 falls after PRESET_CYCLES (1024), en2 one clock later
 freeze       output    synchronised hold, to the integrators
 adapt        output    high while the weights are free to adapt
 ============ ========= ==================================================================
@@ -72,7 +72,9 @@ extracted delay cell    257   222     164    320     285
 ======================= ===== ======= ====== ======= ======
 
 The weights are preset with en1 high through 100 ohm sources at wpre. The reset preset is
-h0 = 0.5, h1 = 0. After en2 falls the weights adapt until freeze is asserted.
+h0 = 0.5, h1 = 0. After en2 falls the weights adapt until freeze is asserted. The adder's offset
+loop settles in about 1 us, so a preset must last at least that long. The controller's default of
+1024 cycles (2 us at 500 MHz) covers it.
 
 Design decisions
 ----------------
@@ -98,6 +100,13 @@ The 1.6 V limit on every npn13G2's VCE and the single 2.5 V supply forced the fo
   is invertible for c < 1, but its dynamics and the meaning of beta are not the specification's
   plain gradient. It was chosen because the two regressors lie T/2 apart on a band-limited signal
   and correlate strongly, which left the echo mode far slower than the gain mode.
+- An offset loop in the adder. The signal path is DC coupled from the pins to the gradient
+  quads, because coupling capacitors for a 79 MHz pattern line would load every node. Under
+  mismatch the tap quads' and the adder's offsets put x_eq up to about 50 mV a side off its
+  levels, and e and the gradient followed. A Gm-C loop holds y's mean at zero through a
+  correction pair on the summing node. Its unity-gain frequency (1.7 to 4.1 MHz) lies far under
+  PRBS7's lowest line, and it is fast enough to follow the offset that the tap quads add as the
+  weights move.
 - Hold through freeze, not through the input short. With its inputs shorted a Gm-C integrator
   still integrates its own offset, so the hold stops the OTA's output current into C_int.
 
@@ -332,6 +341,13 @@ Every miss below stands in ``signoff/pending`` with its figure and reason.
 - Collector headroom. An npn collector falls 0.28 to 0.38 V under its base during the EVM run,
   against 0.2 V, first in tap 0's gradient quad as the input short turns on at the start of the
   run.
+- The lane under mismatch. The offset loop holds x_eq within about 3 mV of zero with the input
+  at rest, but with the data running the weights still walk off in some samples, driven by the
+  gradient multipliers' and integrators' own offset and by e's remaining offset times the
+  regressors' offset, against a weak echo mode. Over six fixed-seed samples at 2.25 V and 0 C the
+  EVM is 26.0, 10.3, 25.5, 33.7, 5.8 and 18.0% against 25%, and over three at tt 10.3, 9.2 and
+  22.0% against 20% (``make lane-mismatch``, schematic). So the lane does not equalize under
+  mismatch in every sample.
 - The lane has not been run on the drawn cells' extracted netlists. Its benches simulate the
   schematics of the drawn cells, because on the extracted netlists the lane at tt ran out of its
   40 minutes.

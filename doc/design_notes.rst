@@ -765,6 +765,75 @@ stage, with the input stage at -0.149 V. Its EVM went from 4.40 to 4.49%, h1 / h
 to -0.046 (a row already missed), settle from 6.2 to 6.6%, the path delay from 171.4 to
 173.3 ps and its power from 75.63 to 75.40 mW.
 
+Offsets under mismatch
+----------------------
+
+No lane run used the kit's mismatch until this revision. The drift bench zeroes e from an ideal
+source and drives the regressors from ideal sources at H, and the modulus bench drives the error
+core from an ideal x_eq, so no mismatch run let the tap multipliers', adder's or delay line's
+offsets reach the error and gradient path. Run with mismatch, the lane of the revision before
+(half the nominal converged weights as presets, 300 symbols) gave EVM of 68.1, 18.1, 52.0, 36.6,
+40.2 and 21.8% over samples 1 to 6 at ss_cold and 66.8% for sample 1 at tt, against 4.3 and 3.0%
+without mismatch.
+
+- Cause. With both weights at zero and the input at rest, x_eq sat up to about 50 mV a side off
+  zero. The tap quads' offsets on the summing node o, amplified by the adder's two DC-coupled
+  stages (about 2.5 and 1.6), and the stages' own offsets made most of it. It moved e by up to
+  about 150 mV differential, and the regressors at the gradient quads carry about 10 to 17 mV of
+  the delay line's own offset, so e's offset did not cancel over balanced data. Each integrator
+  received up to about 15 uA with no data at all, against 0.015 uA without mismatch, and the echo
+  mode, which has the least restoring force, walked first.
+- Bench. The lane bench runs as bench lane_mismatch for two rows, evm_mismatch (25% at 2.25 V
+  and 0 C) and evm_mismatch_typ (20% at tt), each sample from half its own converged weights and
+  each printing x_eq's static offset over symbols 201 to 300. CI runs samples 1 and 2 of each,
+  and ``make lane-mismatch`` six at ss_cold and three at tt.
+- Attempt 1, an offset loop in the adder. y is sensed through a filter and followers by a
+  weak-inversion OTA that integrates onto a capacitor and steers a correction pair on o. The
+  loop had 0.17 to 0.37 MHz of unity-gain frequency. Its range first came from a 0.3 mA pair,
+  which saturated in 3 of 40 offset-bench samples, and is 0.45 mA. The common loads (114 ohm)
+  and the first stage's degeneration (50 ohm) were rescaled so that o's level, the tap gain and
+  rows tapmul_vcb, tapmul_range and tapmul_linearity stayed where they were. With this loop the
+  lane at ss_cold gave 7.0, 13.5, 5.9, none, 13.0 and 11.9% over samples 1 to 6, but its weights
+  walked: samples 1 and 5 ended the pre-run with tap 1 as the main tap (h1 / h0 near -10), and
+  sample 4's weights left the weight map, so that sample printed no EVM.
+- The lane bench's runs had started with the integrators free, because d_cosim's outputs read
+  low in the operating point, and with half a symbol on the input, so the offset loop settled
+  on the wrong state and could not recover within a run. A power-on level now holds en1 and en2
+  high until the controller's reset has taken effect, and the first symbol is sent as rest.
+- Which offsets walk the weights. 300-symbol runs from the nominal half preset at ss_cold, with
+  the kit's mismatch switched off in one group of blocks at a time, each held samples 1 and 5
+  nearer their converged weights: the error core alone, the gradient multipliers and integrators
+  alone, or the input stage and delay line alone. The static gradient therefore has two parts of
+  about equal size, e's offset times the regressors' offset at the quads, and the gradient
+  multipliers' and integrators' own offset, which row drift measures.
+- An offset loop on e, settled with the input at rest as every loop here is, made no difference
+  in an ideal trial (tt, samples 1 and 2: 12.6 and 7.1% against 11.1 and 7.0%). Under data the
+  error core's input-referred offset is weighted by A^2 - x_eq^2, which is small at the symbol
+  levels, so the part of e's offset that stays with data running is the output stage's own.
+- Attempt 2, the error core's output stage matched: its loads at 16 times the area and its output
+  followers four units a side. In the 300-symbol runs samples 1, 2 and 5 kept h1 near its
+  converged value, and sample 4 still walked (32.6%).
+- Attempt 3, the offset loop four times faster: the OTA at 8 uA into 1 pF, with a wider mirror
+  that keeps its output high enough for the correction pair's tail at 2.25 V and 0 C (a 4 um
+  mirror left 5 of 40 samples saturated). The loop then has 1.7 to 4.1 MHz and 65 to 74 degrees
+  over the corners. A loop that settles over hundreds of nanoseconds does not follow the tap
+  quads' offset as the weights move, and in sample 4 x_eq sat 26 mV off its levels at the end of
+  the run. With attempts 2 and 3 the 300-symbol runs gave 8.3, 8.7, 14.4, 7.6, 6.9 and 12.3% at
+  ss_cold and 6.5% at tt (sample 1).
+- With all three, the lane bench's own runs (each sample's own five-period pre-run, then half of
+  it) give 26.0, 10.3, 25.5, 33.7, 5.8 and 18.0% at ss_cold, three samples over 25%, and 10.3,
+  9.2 and 22.0% at tt, one over 20% (``make lane-mismatch``, schematic). x_eq sits 4 to 14 mV off
+  its levels over symbols 201 to 300. The weights still walk during the pre-run, about half as
+  fast as with attempt 1 over the samples that walked, and to different ends: samples 1 and 3 to
+  h1 / h0 of +1.8, sample 4 to -1.1. Adding devices changes every later device's
+  mismatch draw, so single samples do not compare across the attempts, only their spread.
+- What remains is the static gradient that no loop here removes: the gradient multipliers' and
+  integrators' own offset, at 0.86 to 6.7% of the drift bench's full scale on this revision, and
+  e's remaining offset times the regressors' offset, against an echo mode whose restoring force
+  is many times below the gain mode's. The rows stand in ``signoff/pending``. Taking the
+  regressors' offset out with a loop of their own, and the echo mode's strength, are the next
+  levers.
+
 Behavioural model
 -----------------
 

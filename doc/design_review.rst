@@ -471,3 +471,22 @@ the last run.
      - moderate
      - Hold through freeze (DR-32); the input short is used only at release.
      - Hold bench, and the lane's held run at tt.
+
+Lane under mismatch
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M-1
+     - Under mismatch x_eq sat up to 50 mV off its levels and the weights walked off (EVM 18 to
+       68% at 2.25 V, 0 C).
+     - serious
+     - Adder offset loop, matched error-core output stage. Weights still walk.
+     - Rows evm_mismatch (pending), evm_mismatch_typ, offset_residual, offset_loop_pm.

@@ -47,11 +47,13 @@ with the data on a two-emitter npn quad behind a divide-by-5 attenuator, and the
 folded hv PMOS pair, so that no path stacks more than two VBE. Each gradient multiplier takes its
 own regressor less 0.7 of the other tap's from the delay line through a passive resistor network,
 which speeds the loop's slow echo mode, and puts e on its own folded PMOS pair. A bandgap-derived
-V/R reference in the bias block makes A a resistor ratio. The controller (`rtl/aegeq_ctrl.sv`)
-presets the weights after reset, and its asynchronous hold input reaches both integrators as
-freeze through a two-flop synchroniser; freeze steers each OTA's output current away from its
-integrating capacitor, so a held weight droops by leakage alone. The blocks, their ports, the
-levels and the loop's timing are in [doc/blocks.rst](doc/blocks.rst).
+V/R reference in the bias block makes A a resistor ratio. The path is DC coupled, so a slow
+offset loop in the adder holds x_eq's mean at zero through a correction pair on the summing
+node. The controller (`rtl/aegeq_ctrl.sv`) presets the weights after reset, for 1024 clocks by
+default so that the offset loop settles, and its asynchronous hold input reaches both
+integrators as freeze through a two-flop synchroniser; freeze steers each OTA's output current
+away from its integrating capacitor, so a held weight droops by leakage alone. The blocks, their
+ports, the levels and the loop's timing are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
