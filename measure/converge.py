@@ -2,19 +2,8 @@
 
 import numpy as np
 
-from measure.evm import sample
-
-
-def symbol_errors(time, output, symbols, start, period, phase, amplitude, first, last, lag=0):
-    """Error of each symbol first..last as a fraction of amplitude, sampled as evm() samples."""
-    if not amplitude > 0 or not period > 0:
-        raise ValueError("amplitude and period must be positive")
-    if not 1 <= first <= last or last - lag > len(symbols) or first - lag < 1:
-        raise ValueError("the symbol range does not fit the data")
-    numbers = np.arange(first, last + 1)
-    received = sample(time, output, start + (numbers - 1) * period + phase)
-    sent = np.asarray(symbols, dtype=float)[numbers - lag - 1]
-    return received / amplitude - sent
+# symbol_errors lives with evm(), which it serves too; the model's convergence reads it from here
+from measure.evm import symbol_errors  # noqa: F401
 
 
 def converge_symbol(errors, window, level):

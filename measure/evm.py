@@ -39,23 +39,12 @@ def evm(time, output, symbols, start, period, phase, amplitude, first, last, lag
     Symbol k is sampled at start + (k - 1) * period + phase and compared with symbol k - lag, so
     lag counts whole symbols of latency. The result is a fraction of amplitude.
     """
-    if not amplitude > 0 or not period > 0:
-        raise ValueError("amplitude and period must be positive")
-    if not 1 <= first <= last or last - lag > len(symbols) or first - lag < 1:
-        raise ValueError("the symbol range does not fit the data")
-    numbers = np.arange(first, last + 1)
-    at = start + (numbers - 1) * period + phase
-    received = sample(time, output, at)
-    sent = np.asarray(symbols, dtype=float)[numbers - lag - 1]
-    return float(math.sqrt(np.mean((received - amplitude * sent) ** 2)) / amplitude)
+    errors = symbol_errors(time, output, symbols, start, period, phase, amplitude, first, last, lag)
+    return float(math.sqrt(np.mean(errors**2)))
 
 
-def static_offset(time, output, symbols, start, period, phase, amplitude, first, last, lag=0):
-    """Mean error of symbols first..last against amplitude times the sent symbol, in volts.
-
-    The samples are taken as evm takes them, so this is the part of the EVM that a DC offset of
-    the output carries.
-    """
+def symbol_errors(time, output, symbols, start, period, phase, amplitude, first, last, lag=0):
+    """Error of each symbol first..last as a fraction of amplitude, sampled as evm() samples."""
     if not amplitude > 0 or not period > 0:
         raise ValueError("amplitude and period must be positive")
     if not 1 <= first <= last or last - lag > len(symbols) or first - lag < 1:
@@ -63,7 +52,16 @@ def static_offset(time, output, symbols, start, period, phase, amplitude, first,
     numbers = np.arange(first, last + 1)
     received = sample(time, output, start + (numbers - 1) * period + phase)
     sent = np.asarray(symbols, dtype=float)[numbers - lag - 1]
-    return float(np.mean(received - amplitude * sent))
+    return received / amplitude - sent
+
+
+def static_offset(time, output, symbols, start, period, phase, amplitude, first, last, lag=0):
+    """Mean error of symbols first..last against amplitude times the sent symbol, in volts.
+
+    This is the part of the EVM that a DC offset of the output carries.
+    """
+    errors = symbol_errors(time, output, symbols, start, period, phase, amplitude, first, last, lag)
+    return float(amplitude * np.mean(errors))
 
 
 def best_phase(time, output, symbols, start, period, amplitude, first, last, steps=50, lags=(0, 1, 2), phases=None):
