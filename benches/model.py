@@ -96,6 +96,8 @@ def main():
         print(f"{name}_gain = {params[name]['gain']:.4f}")
         print(f"{name}_delay_ps = {params[name]['group_delay'] * 1e12:.2f}")
     print(f"forward_delay_ps = {params['adder']['group_delay'] * 1e12:.2f}")
+    print(f"offset_loop_k = {params['adder']['k']:.4f}")
+    print(f"offset_loop_ugf_mhz = {params['adder']['ugf'] * 1e-6:.4f}")
     print(f"error_amplitude_mv = {error['amplitude'] * 1e3:.2f}")
     print(f"error_skew_ps = {(error['t2'] - error['t1']) * 1e12:.2f}")
     print(f"path_delay_ps = {(params['adder']['group_delay'] + error['t1'] + error['timing_tau']) * 1e12:.2f}")

@@ -69,20 +69,27 @@ module aegeq_tap(x, w, out);
 endmodule
 
 // ADDER
+// The offset loop's state s is the correction (oc - od) in volts. It takes k s from the sum and
+// integrates y, so its unity-gain angular frequency is rate times k. The state's capacitance is
+// 1 / rate against a unit transconductance from y, which keeps its row as well scaled as a pole's.
 module aegeq_adder(a, b, y);
     input a, b;
     output y;
-    electrical a, b, y, n1, n2, n3;
+    electrical a, b, y, n1, n2, n3, s;
     parameter real tau1 = 0 from [0:inf);
     parameter real tau2 = 0 from [0:inf);
     parameter real tau3 = 0 from [0:inf);
     parameter real tau4 = 0 from [0:inf);
+    parameter real k = 0.3 from (0:inf);       // y volts per volt of correction
+    parameter real rate = 1e7 from (0:inf);    // correction volts per second per volt of y
 
     analog begin
-        `POLE(n1, V(a) + V(b), tau1)
+        `POLE(n1, V(a) + V(b) - k * V(s), tau1)
         `POLE(n2, V(n1), tau2)
         `POLE(n3, V(n2), tau3)
         `POLE(y, V(n3), tau4)
+        I(s) <+ ddt(V(s) / rate);
+        I(s) <+ -V(y);
     end
 endmodule
 

@@ -25,6 +25,11 @@ GRAD_RELEASE = 1e-9      # en1 falls here in the gradient transient, en2 one clo
 GRAD_FIT_START = 6e-9     # past both level shifters after en2 falls
 SOURCE_R = 160           # delay cell output resistance, as the drift bench drives the regressors
 ERROR_R = 50             # error core follower output resistance
+CORRECTION_SPAN = 0.04   # held offset correction, swept over +-this many volts
+CORRECTION_STEP = 0.02
+LOOP_DECADES = (2, 8)    # AC run of the offset loop, 1e2 to 1e8 Hz
+LOOP_MARGIN = (60, 120)  # phase margin, degrees, inside which the loop is taken as an integrator
+LOOP_MIN_GAIN = 10       # loop gain at the lowest frequency, below which it is no integrator
 
 
 # Every block boundary of the lane, differential
@@ -114,6 +119,48 @@ def dc_sweep(env, itune, wcm, maps, name="sweep"):
     if sweep["pin"].size != int(round(2 * SWEEP / 0.005)) + 1:
         raise FitError(f"the DC sweep holds {sweep['pin'].size} points")
     return sweep
+
+
+def offset_gain(env, itune, wcm, maps, name="offset_gain"):
+    """x_eq against the adder's held offset correction, input at rest, at the DC sweep's weights."""
+    weights = [lane.to_weight(maps[0], 1.0), lane.to_weight(maps[1], 0.0)]
+    lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1), offset_hold=0.0)
+    lines += lane.dc_source_lines(env)
+    control = [lane.SHUNT, f"dc voffset_hold {-CORRECTION_SPAN} {CORRECTION_SPAN + 1e-6} {CORRECTION_STEP}",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {name} v(out_p)-v(out_n)"]
+    lane.run_deck(env, name, lines, control)
+    correction, differential = checked("offset correction sweep", read_columns, env["folder"] / name, 2)
+    points = int(round(2 * CORRECTION_SPAN / CORRECTION_STEP)) + 1
+    if correction.size != points:
+        raise FitError(f"the offset correction sweep holds {correction.size} points, not {points}")
+    return {"correction": correction, "differential": differential}
+
+
+def offset_loop(env, itune, wcm, maps, name="offset_loop"):
+    """Loop gain of the adder's offset loop in the lane, by Blackman's impedance ratio at oc.
+
+    The second AC run puts 1 F on both follower outputs, which stills the OTA's inputs without
+    moving the operating point, as the offset bench does.
+    """
+    weights = [lane.to_weight(maps[0], 1.0), lane.to_weight(maps[1], 0.0)]
+    lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1)) + lane.dc_source_lines(env) + [
+        "iinj 0 xl.xadd.oc dc 0 ac 1", "ckill_p xl.xadd.fo_p 0 1e-18", "ckill_n xl.xadd.fo_n 0 1e-18"]
+    sweep = f"ac dec 20 1e{LOOP_DECADES[0]} 1e{LOOP_DECADES[1]}"
+    impedance = ["let z_re = real(v(xl.xadd.oc))", "let z_im = imag(v(xl.xadd.oc))"]
+    control = [lane.SHUNT, "save xl.xadd.oc", "set wr_singlescale", "set wr_vecnames",
+               sweep, *impedance, f"wrdata {name}_closed z_re z_im",
+               "alter ckill_p c = 1", "alter ckill_n c = 1",
+               sweep, *impedance, f"wrdata {name}_open z_re z_im"]
+    lane.run_deck(env, name, lines, control)
+    frequency, closed_re, closed_im = checked("offset loop", read_columns, env["folder"] / f"{name}_closed", 3)
+    again, open_re, open_im = checked("offset loop", read_columns, env["folder"] / f"{name}_open", 3)
+    points = 20 * (LOOP_DECADES[1] - LOOP_DECADES[0]) + 1
+    if frequency.size != points or again.size != points or not np.allclose(frequency, again):
+        raise FitError(f"the offset loop's AC runs hold {frequency.size} and {again.size} points, not {points}")
+    closed = closed_re + 1j * closed_im
+    if np.any(closed == 0):
+        raise FitError("the impedance at oc is zero in the offset loop's first AC run")
+    return {"f": frequency, "loop": (open_re + 1j * open_im) / closed - 1}
 
 
 def gradient_lines(env, clamped, x_cm):
@@ -262,7 +309,55 @@ def product_fit(error, quad, gradient):
     return {"error_limit": error_limit, "quad_limit": quad_limit, "gain": gain, "offset": offset, "residual": share}
 
 
-def fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps):
+def correction_gain(correction, differential):
+    """k, single-ended x_eq volts taken off per volt of offset correction, from the differential
+    x_eq of a held-correction sweep; returns (k, largest residual as a share of the span)."""
+    slope, intercept = checked("offset correction", line_fit, correction, np.asarray(differential) / 2)
+    k = -slope
+    if not np.isfinite(k) or k <= 0:
+        raise FitError(f"x_eq moves by {slope:.4f} V per volt of correction, so the offset loop would not null it")
+    residual = np.asarray(differential) / 2 - (slope * np.asarray(correction) + intercept)
+    share = float(np.max(np.abs(residual))) / (k * float(np.ptp(correction)))
+    if not share < 0.05:
+        raise FitError(f"the held correction leaves {100 * share:.1f}% of its span against a line")
+    return float(k), share
+
+
+def loop_crossing(frequency, loop):
+    """Unity-gain frequency in Hz, phase margin in degrees and lowest-frequency gain in dB of a
+    loop gain that must fall through 1 exactly once, as an integrator's does."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.shape != loop.shape or frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise FitError("the loop gain needs at least three points on a rising frequency scale")
+    if not np.all(np.isfinite(loop)) or np.any(loop == 0):
+        raise FitError("the loop gain holds a zero or a non-finite value")
+    log_gain = np.log(np.abs(loop))
+    crossings = np.nonzero(np.diff(np.sign(log_gain)) != 0)[0]
+    if crossings.size != 1 or log_gain[0] < np.log(LOOP_MIN_GAIN):
+        raise FitError(f"the loop gain crosses 1 {crossings.size} times from {np.abs(loop[0]):.2f} at "
+                       f"{frequency[0]:.3g} Hz")
+    index = crossings[0]
+    fraction = log_gain[index] / (log_gain[index] - log_gain[index + 1])
+    log_frequency = np.log(frequency)
+    ugf = float(np.exp(log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    margin = 180 + float(phase[index] + fraction * (phase[index + 1] - phase[index]))
+    if not LOOP_MARGIN[0] < margin < LOOP_MARGIN[1]:
+        raise FitError(f"the loop's phase margin of {margin:.1f} degrees is no integrator's")
+    return ugf, margin, float(20 * np.log10(np.abs(loop[0])))
+
+
+def offset_fit(held, loop):
+    """The adder's offset loop as the model takes it: k, and the rate that gives the lane's
+    unity-gain angular frequency as rate times k."""
+    k, share = correction_gain(held["correction"], held["differential"])
+    ugf, margin, low_gain = loop_crossing(loop["f"], loop["loop"])
+    return {"k": k, "rate": 2 * np.pi * ugf / k, "ugf": ugf, "phase_margin": margin, "loop_gain_db": low_gain,
+            "k_residual": share}
+
+
+def fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps, held, loop):
     """Every model parameter from the block simulations; any fit that fails raises FitError."""
     params = {}
     residual = lane.FIT_RESIDUAL
@@ -296,6 +391,8 @@ def fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps):
     params["tap_scale"] = [gain_in, gain_in * gains[0]]
     fit = checked("forward", fit_delay, run["t"], run["x0"], run["y"], max_residual=residual)
     params["adder"] = {"taus": poles(fit.td, fit.tau), "group_delay": fit.group_delay}
+
+    params["adder"].update(offset_fit(held, loop))
     params["tap_offset"] = float(np.interp(0, sweep["pin"], sweep["y"]))
 
     # The DC weight map sets h(w), and the open-loop run sets the gain at the operating amplitude and
@@ -373,13 +470,14 @@ def fit_all(env, itune, wcm, maps, pool=None):
     """The block simulations, side by side when a pool is given, then the fits."""
     sweep = dc_sweep(env, itune, wcm, maps)
     levels = gradient_levels(sweep)
-    jobs = [(open_loop, (env, itune, wcm, maps)), (gradient_dc, (env, levels)), (gradient_tran, (env, levels))]
+    jobs = [(open_loop, (env, itune, wcm, maps)), (gradient_dc, (env, levels)), (gradient_tran, (env, levels)),
+            (offset_gain, (env, itune, wcm, maps)), (offset_loop, (env, itune, wcm, maps))]
     if pool is None:
         results = [job(*args) for job, args in jobs]
     else:
         results = [future.result() for future in [pool.submit(job, *args) for job, args in jobs]]
-    (open_wave, open_weights), grad_dc, grad_tran = results
-    return fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps)
+    (open_wave, open_weights), grad_dc, grad_tran, held, loop = results
+    return fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps, held, loop)
 
 
 def gradient_levels(sweep):

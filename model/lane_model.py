@@ -58,7 +58,8 @@ def model_lines(params, weights, release):
         polynomial = " ".join(f"h{k}={value:.6e}" for k, value in enumerate(coefficients))
         lines.append(f".model m_tap{tap} aegeq_tap {polynomial} limit={params['tap_limit']:.6e} offset={offset:.6e}")
     lines += [
-        ".model m_adder aegeq_adder " + taus(params["adder"]["taus"], four),
+        ".model m_adder aegeq_adder " + taus(params["adder"]["taus"], four)
+        + f" k={params['adder']['k']:.6e} rate={params['adder']['rate']:.6e}",
         f".model m_error aegeq_errcore a={error['a'] * error['dynamic']:.6e} b={error['b'] * error['dynamic']:.6e} "
         f"c={error['c']:.6e} "
         + taus(error["lin"], ["lin1", "lin2", "lin3"]) + " " + taus(error["cub"], ["cub1", "cub2", "cub3"])

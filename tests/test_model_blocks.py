@@ -64,3 +64,11 @@ def test_compile_failure_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(lane_model, "SOURCE", broken)
     with pytest.raises(lane_model.ModelError):
         lane_model.compile_model(tmp_path)
+
+
+def test_adder_offset_loop_nulls_a_step(folder):
+    # rate times k is 1e10 rad/s, so the step decays with a 100 ps time constant
+    time, values = step_response(folder, ["vb b 0 0", "n1 a b y m", ".model m aegeq_adder k=0.5 rate=2e10"], ["y"])
+    out = values[:, 0]
+    assert out[np.argmin(np.abs(time - 200e-12))] == pytest.approx(10e-3 * np.exp(-0.995), rel=0.02)
+    assert 0 < out[-1] < 0.1e-3

@@ -82,3 +82,59 @@ def test_weight_h_uses_the_tap_scale():
     params = {"tap0": [0.0, 8.0, 0.0, -15.0], "tap1": [0.0, 8.0, 0.0, -15.0], "tap_scale": [1.2, 0.6]}
     assert lane_model.weight_h(params, 0, 0.1) == pytest.approx(1.2 * (0.8 - 0.015))
     assert lane_model.weight_h(params, 1, -0.1) == pytest.approx(-0.6 * (0.8 - 0.015))
+
+
+def test_correction_gain_reads_single_ended_x_eq():
+    correction = np.linspace(-0.04, 0.04, 5)
+    k, share = fit.correction_gain(correction, 2 * (0.003 - 0.3 * correction))
+    assert k == pytest.approx(0.3)
+    assert share < 1e-9
+    with pytest.raises(fit.FitError):
+        fit.correction_gain(correction, 2 * 0.3 * correction)
+
+
+def test_correction_gain_refuses_a_garbled_sweep():
+    correction = np.linspace(-0.04, 0.04, 5)
+    with pytest.raises(fit.FitError):
+        fit.correction_gain(correction, np.array([0.02, 0.01, np.nan, -0.01, -0.02]))
+    with pytest.raises(fit.FitError):
+        fit.correction_gain(correction[:2], np.array([0.02, -0.02]))
+    with pytest.raises(fit.FitError):
+        fit.correction_gain(correction, np.array([0.02, 0.02, 0.02, -0.02, -0.02]))
+
+
+def integrator_loop(ugf, dc_gain=141.0, second=50e6):
+    frequency = np.logspace(2, 8, 121)
+    pole = ugf / np.sqrt(dc_gain**2 - 1)
+    return frequency, dc_gain / (1 + 1j * frequency / pole) / (1 + 1j * frequency / second)
+
+
+def test_loop_crossing_finds_an_integrator():
+    frequency, loop = integrator_loop(0.27e6)
+    ugf, margin, low_gain = fit.loop_crossing(frequency, loop)
+    assert ugf == pytest.approx(0.27e6, rel=0.01)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(0.27e6 / 50e6)), abs=0.5)
+    assert low_gain == pytest.approx(20 * np.log10(141), abs=0.05)
+
+
+def test_loop_crossing_refuses_positive_feedback_and_no_loop():
+    frequency, loop = integrator_loop(0.27e6)
+    with pytest.raises(fit.FitError):
+        fit.loop_crossing(frequency, -loop)
+    with pytest.raises(fit.FitError):
+        fit.loop_crossing(frequency, loop / 1e3)
+    with pytest.raises(fit.FitError):
+        fit.loop_crossing(frequency[::-1], loop)
+    garbled = loop.copy()
+    garbled[40] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.loop_crossing(frequency, garbled)
+
+
+def test_offset_fit_gives_the_unity_gain_as_rate_times_k():
+    correction = np.linspace(-0.04, 0.04, 5)
+    frequency, loop = integrator_loop(0.27e6)
+    found = fit.offset_fit({"correction": correction, "differential": -2 * 0.3 * correction},
+                           {"f": frequency, "loop": loop})
+    assert found["k"] == pytest.approx(0.3)
+    assert found["rate"] * found["k"] == pytest.approx(2 * np.pi * 0.27e6, rel=0.01)
