@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 from measure.evm import prbs7  # noqa: E402
-from measure.skew import fit_delay, fit_error_timing  # noqa: E402
+from measure.skew import fit_delay  # noqa: E402
 from measure.transfer import line_fit, read_columns  # noqa: E402
 
 OPEN_SYMBOLS = 60        # open-loop lane transient, PRBS7 through the channel
@@ -18,6 +18,10 @@ OPEN_SKIP = 1e-9         # start of the open-loop fits, past the rest before the
 OPEN_WEIGHTS = (0.5, 0.0)  # h0 = 0.5 keeps e well away from zero, so both of its parts carry signal
 SWEEP = 0.16             # input of the lane's DC sweep, single-ended, at h0 = 1
 ERROR_SPAN = 1.4         # the error core's cubic is fitted for |x_eq| up to this many A
+ERROR_GRID = 0.5e-12     # time step of the error core's timing fit
+ERROR_DELAYS = (-50e-12, 150e-12)  # range of either part's delay in that fit
+ERROR_POLES = (0.0, 200e-12)       # range of its common pole
+ERROR_SETTLE = 0.8e-9    # left out of that fit at the record's start, while the pole settles
 DELAY_POLES = 3          # poles that stand for one fitted delay
 GRAD_EDGE = 20e-12
 GRAD_SYMBOLS = 100       # gradient transient, e as PRBS7 levels
@@ -309,6 +313,93 @@ def product_fit(error, quad, gradient):
     return {"error_limit": error_limit, "quad_limit": quad_limit, "gain": gain, "offset": offset, "residual": share}
 
 
+def one_pole(signal, tau):
+    """signal on the timing fit's grid through a unit pole, held at its first value before it."""
+    if tau == 0:
+        return signal
+    alpha = np.exp(-ERROR_GRID / tau)
+    length = min(int(np.ceil(12 * tau / ERROR_GRID)) + 1, signal.size)
+    kernel = alpha ** np.arange(length)
+    kernel /= kernel.sum()
+    padded = np.concatenate([np.full(length, signal[0]), signal])
+    size = padded.size + length
+    smooth = np.fft.irfft(np.fft.rfft(padded, size) * np.fft.rfft(kernel, size), size)
+    return smooth[length:length + signal.size]
+
+
+def delayed(signal, delay):
+    shift = int(round(delay / ERROR_GRID))
+    if shift >= 0:
+        return np.concatenate([np.full(shift, signal[0]), signal[:signal.size - shift]])
+    return np.concatenate([signal[-shift:], np.full(-shift, signal[-1])])
+
+
+def error_timing(time, y, e, a, b, max_residual):
+    """e = g P[a y(t - t1) - b y(t - t2)^3] + c with the DC shape a, b held; returns t1, t2, tau
+    (P's time constant), g, c and the residual as a share of e's rms.
+
+    The open-loop record holds few levels of y, so a fit with a free gain for each part trades the
+    cubic against the linear part. At tt such a fit put t2 at 26 ps and then at 3 ps, with the
+    cubic's sign flipped, on two records whose y differed by 2 mV in mean. So the parts keep their
+    DC ratio, and only the timing and one gain are fitted, on a coarse grid and then a fine one.
+    """
+    time = np.asarray(time, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in (y, e)]
+    if any(column.shape != time.shape for column in columns) or time.size < 64 or np.any(np.diff(time) <= 0):
+        raise FitError("the error core's record needs a rising time scale and equal columns")
+    if not all(np.all(np.isfinite(column)) for column in [time, *columns]) or not (a > 0 and b > 0):
+        raise FitError("the error core's record or its DC shape is not finite and positive")
+    grid = np.arange(time[0], time[-1], ERROR_GRID)
+    level = np.interp(grid, time, columns[0])
+    window = (grid >= grid[0] + ERROR_SETTLE) & (grid <= grid[-1] + ERROR_DELAYS[0])
+    if np.count_nonzero(window) < 1000:
+        raise FitError(f"the error core's record of {1e9 * (time[-1] - time[0]):.2f} ns is too short")
+    target = np.interp(grid, time, columns[1])[window]
+    target = target - target.mean()
+    spread = float(np.dot(target, target))
+    if spread == 0:
+        raise FitError("e does not move")
+    filtered = {}
+
+    def cost(t1, t2, tau):
+        if tau not in filtered:
+            filtered[tau] = (one_pole(a * level, tau), one_pole(b * level**3, tau))
+        linear, cubic = filtered[tau]
+        column = (delayed(linear, t1) - delayed(cubic, t2))[window]
+        column = column - column.mean()
+        power = float(np.dot(column, column))
+        if power == 0:
+            return spread, 0.0
+        projection = float(np.dot(column, target))
+        return spread - projection**2 / power, projection / power
+
+    def search(delays_1, delays_2, taus):
+        trials = [(cost(t1, t2, tau)[0], t1, t2, tau) for tau in taus for t1 in delays_1 for t2 in delays_2]
+        return min(trials)[1:]
+
+    span = np.arange(ERROR_DELAYS[0], ERROR_DELAYS[1] + 1e-15, 10e-12)
+    t1, t2, tau = search(span, span, np.arange(ERROR_POLES[0], ERROR_POLES[1] + 1e-15, 10e-12))
+    for _ in range(5):
+        steps = np.arange(-10, 11)
+        fine = search(t1 + steps * ERROR_GRID, t2 + steps * ERROR_GRID, np.maximum(tau + steps * 1e-12, 0.0))
+        centred = fine == (t1, t2, tau)
+        t1, t2, tau = fine
+        if centred:
+            break
+    if not (ERROR_DELAYS[0] < min(t1, t2) and max(t1, t2) < ERROR_DELAYS[1] and tau < ERROR_POLES[1]):
+        raise FitError(f"the error core's timing ends at the edge of its range (t1 {1e12 * t1:.1f} ps, "
+                       f"t2 {1e12 * t2:.1f} ps, pole {1e12 * tau:.1f} ps)")
+    left, gain = cost(t1, t2, tau)
+    share = float(np.sqrt(left / spread))
+    if not share <= max_residual:
+        raise FitError(f"the error core's timing fit leaves {100 * share:.1f}% of e")
+    linear, cubic = filtered[tau]
+    offset = float(np.mean(np.interp(grid, time, columns[1])[window]
+                           - gain * (delayed(linear, t1) - delayed(cubic, t2))[window]))
+    return {"t1": float(t1), "t2": float(t2), "tau": float(tau), "gain": float(gain), "c": offset,
+            "residual": share}
+
+
 def correction_gain(correction, differential):
     """k, single-ended x_eq volts taken off per volt of offset correction, from the differential
     x_eq of a held-correction sweep; returns (k, largest residual as a share of the span)."""
@@ -412,16 +503,15 @@ def fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps, held, l
     left = float(np.sqrt(np.mean((basis @ np.array([a, b, c]) - sweep["e"][span]) ** 2)))
     if not (a > 0 and b > 0) or left > 0.1 * np.ptp(sweep["e"][span]):
         raise FitError(f"the error core's cubic fit gives a = {a}, b = {b}, residual {left}")
-    timing = checked("error core", fit_error_timing, run["t"], run["y"], run["e"], max_residual=residual)
-    # The open-loop run barely reaches the cubic, so only its linear gain scales the DC shape
-    dynamic = timing.a / a
+    timing = error_timing(run["t"], run["y"], run["e"], a, b, residual)
+    dynamic = timing["gain"]
     if not 0.5 < dynamic < 1.5:
-        raise FitError(f"the error core's linear gain in the transient is {dynamic:.2f} times its DC gain")
-    (linear, cubic), tau = shared_poles([timing.t1, timing.t2], timing.tau)
+        raise FitError(f"the error core's gain in the transient is {dynamic:.2f} times its DC gain")
+    (linear, cubic), tau = shared_poles([timing["t1"], timing["t2"]], timing["tau"])
     params["error"] = {"a": float(a), "b": float(b), "c": float(c), "amplitude": float(np.sqrt(a / b)),
                        "dynamic": dynamic,
-                       "lin": linear, "cub": cubic, "tau": tau, "t1": timing.t1, "t2": timing.t2,
-                       "timing_tau": timing.tau}
+                       "lin": linear, "cub": cubic, "tau": tau, "t1": timing["t1"], "t2": timing["t2"],
+                       "timing_tau": timing["tau"], "timing_residual": timing["residual"]}
 
     # REGRESSOR NETWORKS
     # The two branches meet at the quad, so both inputs share one delay and pole. Their gains come

@@ -9,6 +9,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit  # noqa: E402
 import lane_model  # noqa: E402
+from measure.evm import prbs7  # noqa: E402
 
 
 def test_poles_keep_the_group_delay():
@@ -138,3 +139,46 @@ def test_offset_fit_gives_the_unity_gain_as_rate_times_k():
                            {"f": frequency, "loop": loop})
     assert found["k"] == pytest.approx(0.3)
     assert found["rate"] * found["k"] == pytest.approx(2 * np.pi * 0.27e6, rel=0.01)
+
+
+def error_record(t1, t2, tau, gain, a=3.9, b=396.0, seconds=2.6e-9):
+    """e from a y with an echo, through the cubic with its own delays and a one-pole recursion."""
+    step = 0.25e-12
+    time = np.arange(0, seconds, step)
+    data = prbs7(int(seconds / 100e-12) + 2)
+    symbols = np.floor(time / 100e-12).astype(int)
+    smooth = np.convolve(np.where(data[symbols] > 0, 1.0, -1.0), np.ones(80) / 80, mode="same")
+    echo = np.interp(time - 50e-12, time, smooth)
+    y = 0.05 * (smooth + 0.3 * echo)
+    drive = a * np.interp(time - t1, time, y) - b * np.interp(time - t2, time, y) ** 3
+    e = np.empty_like(drive)
+    state = drive[0]
+    alpha = np.exp(-step / tau)
+    for index, value in enumerate(drive):
+        state = alpha * state + (1 - alpha) * value
+        e[index] = gain * state + 1e-3
+    return time, y, e
+
+
+def test_error_timing_recovers_both_delays_and_the_gain():
+    time, y, e = error_record(20e-12, 35e-12, 60e-12, 0.9)
+    found = fit.error_timing(time, y, e, 3.9, 396.0, 0.3)
+    assert found["t1"] == pytest.approx(20e-12, abs=1e-12)
+    assert found["t2"] == pytest.approx(35e-12, abs=1e-12)
+    assert found["tau"] == pytest.approx(60e-12, abs=2e-12)
+    assert found["gain"] == pytest.approx(0.9, rel=0.02)
+    assert found["residual"] < 0.02
+    swapped = fit.error_timing(time, y, error_record(35e-12, 20e-12, 60e-12, 0.9)[2], 3.9, 396.0, 0.3)
+    assert swapped["t2"] - swapped["t1"] == pytest.approx(-15e-12, abs=1e-12)
+
+
+def test_error_timing_refuses_a_garbled_record():
+    time, y, e = error_record(20e-12, 35e-12, 60e-12, 0.9)
+    with pytest.raises(fit.FitError):
+        fit.error_timing(time, y, np.random.default_rng(5).normal(size=time.size), 3.9, 396.0, 0.3)
+    broken = e.copy()
+    broken[100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.error_timing(time, y, broken, 3.9, 396.0, 0.3)
+    with pytest.raises(fit.FitError):
+        fit.error_timing(time, y[:-1], e, 3.9, 396.0, 0.3)
