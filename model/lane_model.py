@@ -98,10 +98,15 @@ def model_lines(params, weights, release):
 
 def channel_lines(data, channel):
     """PRBS7 through the channel from 50 ohm, as the lane bench's source. channel holds the taps
-    at 0, T/2, T and so on."""
+    at 0, T/2, T and so on.
+
+    The first symbol is sent as rest, as the lane bench sends it, because the adder's offset loop
+    settles in the operating point and would otherwise hold half a symbol for microseconds.
+    """
     if len(channel) == 2 and channel[0] == 1.0 and channel[1] == lane.ECHO:
         return lane.source_lines(None, data)
     grid = np.arange(0, (len(data) + 1) * lane.T + 1e-15, lane.EDGE / 2)
+    data = np.concatenate([[0.0], np.asarray(data, dtype=float)[1:]])
     received = lane.A * sum(tap * lane.nrz(grid - index * lane.T / 2, data) for index, tap in enumerate(channel))
     bend = np.abs(np.diff(received, 2)) > 1e-9
     keep = np.concatenate([[True], bend, [True]])

@@ -182,3 +182,10 @@ def test_error_timing_refuses_a_garbled_record():
         fit.error_timing(time, y, broken, 3.9, 396.0, 0.3)
     with pytest.raises(fit.FitError):
         fit.error_timing(time, y[:-1], e, 3.9, 396.0, 0.3)
+
+
+def test_channel_starts_at_rest():
+    lines = lane_model.channel_lines(prbs7(20), (1.0, 0.3, 0.1))
+    levels = [float(line.split()[2]) for line in lines if line.startswith("+ ") and len(line.split()) == 3]
+    assert levels[0] == 0
+    assert max(abs(level) for level in levels) > 0.1
