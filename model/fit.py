@@ -386,7 +386,10 @@ def error_timing(time, y, e, a, b, max_residual):
         t1, t2, tau = fine
         if centred:
             break
-    if not (ERROR_DELAYS[0] < min(t1, t2) and max(t1, t2) < ERROR_DELAYS[1] and tau < ERROR_POLES[1]):
+    # Half a grid step of margin, because the grid's own end points carry rounding
+    inside = ERROR_GRID / 2
+    if not (ERROR_DELAYS[0] + inside < min(t1, t2) and max(t1, t2) < ERROR_DELAYS[1] - inside
+            and tau < ERROR_POLES[1] - inside):
         raise FitError(f"the error core's timing ends at the edge of its range (t1 {1e12 * t1:.1f} ps, "
                        f"t2 {1e12 * t2:.1f} ps, pole {1e12 * tau:.1f} ps)")
     left, gain = cost(t1, t2, tau)

@@ -182,6 +182,8 @@ def test_error_timing_refuses_a_garbled_record():
         fit.error_timing(time, y, broken, 3.9, 396.0, 0.3)
     with pytest.raises(fit.FitError):
         fit.error_timing(time, y[:-1], e, 3.9, 396.0, 0.3)
+    with pytest.raises(fit.FitError):
+        fit.error_timing(time, y, error_record(20e-12, 170e-12, 60e-12, 0.9)[2], 3.9, 396.0, 0.3)
 
 
 def test_channel_starts_at_rest():
