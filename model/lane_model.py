@@ -58,7 +58,8 @@ def model_lines(params, weights, release):
         polynomial = " ".join(f"h{k}={value:.6e}" for k, value in enumerate(coefficients))
         lines.append(f".model m_tap{tap} aegeq_tap {polynomial} limit={params['tap_limit']:.6e} offset={offset:.6e}")
     lines += [
-        ".model m_adder aegeq_adder " + taus(params["adder"]["taus"], four),
+        ".model m_adder aegeq_adder " + taus(params["adder"]["taus"], four)
+        + f" k={params['adder']['k']:.6e} rate={params['adder']['rate']:.6e}",
         f".model m_error aegeq_errcore a={error['a'] * error['dynamic']:.6e} b={error['b'] * error['dynamic']:.6e} "
         f"c={error['c']:.6e} "
         + taus(error["lin"], ["lin1", "lin2", "lin3"]) + " " + taus(error["cub"], ["cub1", "cub2", "cub3"])
@@ -97,10 +98,15 @@ def model_lines(params, weights, release):
 
 def channel_lines(data, channel):
     """PRBS7 through the channel from 50 ohm, as the lane bench's source. channel holds the taps
-    at 0, T/2, T and so on."""
+    at 0, T/2, T and so on.
+
+    The first symbol is sent as rest, as the lane bench sends it, because the adder's offset loop
+    settles in the operating point and would otherwise hold half a symbol for microseconds.
+    """
     if len(channel) == 2 and channel[0] == 1.0 and channel[1] == lane.ECHO:
         return lane.source_lines(None, data)
     grid = np.arange(0, (len(data) + 1) * lane.T + 1e-15, lane.EDGE / 2)
+    data = np.concatenate([[0.0], np.asarray(data, dtype=float)[1:]])
     received = lane.A * sum(tap * lane.nrz(grid - index * lane.T / 2, data) for index, tap in enumerate(channel))
     bend = np.abs(np.diff(received, 2)) > 1e-9
     keep = np.concatenate([[True], bend, [True]])
