@@ -15,13 +15,17 @@ from measure.transfer import line_fit, read_columns  # noqa: E402
 
 OPEN_SYMBOLS = 60        # open-loop lane transient, PRBS7 through the channel
 OPEN_SKIP = 1e-9         # start of the open-loop fits, past the rest before the first symbol
-OPEN_WEIGHTS = (0.5, 0.0)  # h0 = 0.5 keeps e well away from zero, so both of its parts carry signal
+OPEN_WEIGHTS = (0.5, 0.0)  # line, taps and regressors, with the taps well short of their limit
+ERROR_WEIGHTS = (1.0, 0.0)  # the error core's own record, x_eq settling near its amplitude
 SWEEP = 0.16             # input of the lane's DC sweep, single-ended, at h0 = 1
 ERROR_SPAN = 1.4         # the error core's cubic is fitted for |x_eq| up to this many A
 ERROR_GRID = 0.5e-12     # time step of the error core's timing fit
-ERROR_DELAYS = (-50e-12, 150e-12)  # range of either part's delay in that fit
+ERROR_DELAYS = (-50e-12, 150e-12)  # range of the linear part's delay in that fit
+ERROR_SKEW = 40e-12      # range of the cubic's delay against the linear part's
 ERROR_POLES = (0.0, 200e-12)       # range of its common pole
+ERROR_STEPS = (10e-12, 1e-12, 10e-12)  # coarse steps of delay, skew and pole
 ERROR_SETTLE = 0.8e-9    # left out of that fit at the record's start, while the pole settles
+ERROR_REACH = 0.7        # least peak x_eq of that record, as a share of the core's amplitude
 DELAY_POLES = 3          # poles that stand for one fitted delay
 GRAD_EDGE = 20e-12
 GRAD_SYMBOLS = 100       # gradient transient, e as PRBS7 levels
@@ -80,9 +84,9 @@ def checked(name, function, *args, **kwargs):
 
 # BLOCK SIMULATIONS
 
-def open_loop(env, itune, wcm, maps, name="open"):
-    """Lane transient with both weights forced on their presets, saving every block boundary."""
-    weights = [lane.to_weight(maps[0], OPEN_WEIGHTS[0]), lane.to_weight(maps[1], OPEN_WEIGHTS[1])]
+def open_loop(env, itune, wcm, maps, name="open", h=OPEN_WEIGHTS):
+    """Lane transient with both weights forced on their presets at h, saving every block boundary."""
+    weights = [lane.to_weight(maps[0], h[0]), lane.to_weight(maps[1], h[1])]
     data = prbs7(OPEN_SYMBOLS)
     stop = (OPEN_SYMBOLS + 1) * lane.T
     lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1)) + lane.source_lines(env, data)
@@ -327,21 +331,15 @@ def one_pole(signal, tau):
     return smooth[length:length + signal.size]
 
 
-def delayed(signal, delay):
-    shift = int(round(delay / ERROR_GRID))
-    if shift >= 0:
-        return np.concatenate([np.full(shift, signal[0]), signal[:signal.size - shift]])
-    return np.concatenate([signal[-shift:], np.full(-shift, signal[-1])])
-
-
 def error_timing(time, y, e, a, b, max_residual):
     """e = g P[a y(t - t1) - b y(t - t2)^3] + c with the DC shape a, b held; returns t1, t2, tau
     (P's time constant), g, c and the residual as a share of e's rms.
 
-    The open-loop record holds few levels of y, so a fit with a free gain for each part trades the
-    cubic against the linear part. At tt such a fit put t2 at 26 ps and then at 3 ps, with the
-    cubic's sign flipped, on two records whose y differed by 2 mV in mean. So the parts keep their
-    DC ratio, and only the timing and one gain are fitted, on a coarse grid and then a fine one.
+    The record should hold x_eq near the core's amplitude, where the two parts cancel, so that a
+    skew between them shows as a spike at every settled symbol. The fit's error is then a narrow
+    valley along t2 = t1, a few ps wide, while the delay and the pole trade against each other
+    over tens of ps. So the coarse search steps the skew t2 - t1 finely and the delay and pole
+    coarsely, and a fine search on the record's own grid follows.
     """
     time = np.asarray(time, dtype=float)
     columns = [np.asarray(column, dtype=float) for column in (y, e)]
@@ -351,56 +349,78 @@ def error_timing(time, y, e, a, b, max_residual):
         raise FitError("the error core's record or its DC shape is not finite and positive")
     grid = np.arange(time[0], time[-1], ERROR_GRID)
     level = np.interp(grid, time, columns[0])
-    window = (grid >= grid[0] + ERROR_SETTLE) & (grid <= grid[-1] + ERROR_DELAYS[0])
-    if np.count_nonzero(window) < 1000:
+    lead = int(round(ERROR_SETTLE / ERROR_GRID))
+    tail = int(round((ERROR_SKEW - ERROR_DELAYS[0]) / ERROR_GRID)) + 1
+    if grid.size - lead - tail < 1000:
         raise FitError(f"the error core's record of {1e9 * (time[-1] - time[0]):.2f} ns is too short")
-    target = np.interp(grid, time, columns[1])[window]
+    target = np.interp(grid, time, columns[1])[lead:grid.size - tail]
     target = target - target.mean()
     spread = float(np.dot(target, target))
     if spread == 0:
         raise FitError("e does not move")
     filtered = {}
 
-    def cost(t1, t2, tau):
+    def part(signal, delay):
+        shift = int(round(delay / ERROR_GRID))
+        return signal[lead - shift:grid.size - tail - shift]
+
+    def column(t1, t2, tau):
         if tau not in filtered:
             filtered[tau] = (one_pole(a * level, tau), one_pole(b * level**3, tau))
         linear, cubic = filtered[tau]
-        column = (delayed(linear, t1) - delayed(cubic, t2))[window]
-        column = column - column.mean()
-        power = float(np.dot(column, column))
+        return part(linear, t1) - part(cubic, t2)
+
+    def cost(t1, t2, tau):
+        trial = column(t1, t2, tau)
+        trial = trial - trial.mean()
+        power = float(np.dot(trial, trial))
         if power == 0:
             return spread, 0.0
-        projection = float(np.dot(column, target))
+        projection = float(np.dot(trial, target))
+        if projection <= 0:
+            return spread, 0.0
         return spread - projection**2 / power, projection / power
 
-    def search(delays_1, delays_2, taus):
-        trials = [(cost(t1, t2, tau)[0], t1, t2, tau) for tau in taus for t1 in delays_1 for t2 in delays_2]
-        return min(trials)[1:]
+    def inside(t1, skew, tau):
+        return (ERROR_DELAYS[0] <= t1 <= ERROR_DELAYS[1] and abs(skew) <= ERROR_SKEW
+                and ERROR_POLES[0] <= tau <= ERROR_POLES[1])
 
-    span = np.arange(ERROR_DELAYS[0], ERROR_DELAYS[1] + 1e-15, 10e-12)
-    t1, t2, tau = search(span, span, np.arange(ERROR_POLES[0], ERROR_POLES[1] + 1e-15, 10e-12))
-    for _ in range(5):
-        steps = np.arange(-10, 11)
-        fine = search(t1 + steps * ERROR_GRID, t2 + steps * ERROR_GRID, np.maximum(tau + steps * 1e-12, 0.0))
-        centred = fine == (t1, t2, tau)
-        t1, t2, tau = fine
-        if centred:
+    def search(trials):
+        found = [(cost(t1, t1 + skew, tau)[0], t1, skew, tau) for t1, skew, tau in trials if inside(t1, skew, tau)]
+        return min(found)[1:]
+
+    delay_step, skew_step, pole_step = ERROR_STEPS
+    ranges = [np.arange(ERROR_DELAYS[0], ERROR_DELAYS[1] + 1e-15, delay_step),
+              np.arange(-ERROR_SKEW, ERROR_SKEW + 1e-15, skew_step),
+              np.arange(ERROR_POLES[0], ERROR_POLES[1] + 1e-15, pole_step)]
+    best = search((t1, skew, tau) for tau in ranges[2] for t1 in ranges[0] for skew in ranges[1])
+    steps = np.arange(-10, 11) * ERROR_GRID
+    skews = np.arange(-4, 5) * ERROR_GRID
+    for _ in range(20):
+        t1, skew, tau = best
+        fine = search((t1 + dt, skew + ds, tau + dp) for dp in steps for dt in steps for ds in skews)
+        if np.allclose(fine, best, rtol=0, atol=ERROR_GRID / 4):
             break
+        best = fine
+    else:
+        raise FitError("the error core's fine timing search does not settle")
+    t1, skew, tau = (float(value) for value in best)
+    t2 = t1 + skew
+    left, gain = cost(t1, t2, tau)
+    if not gain > 0:
+        raise FitError("e falls as x_eq rises through zero in the error core's record")
     # Half a grid step of margin, because the grid's own end points carry rounding
-    inside = ERROR_GRID / 2
-    if not (ERROR_DELAYS[0] + inside < min(t1, t2) and max(t1, t2) < ERROR_DELAYS[1] - inside
-            and tau < ERROR_POLES[1] - inside):
+    margin = ERROR_GRID / 2
+    if not (ERROR_DELAYS[0] + margin < t1 < ERROR_DELAYS[1] - margin and abs(skew) < ERROR_SKEW - margin
+            and tau < ERROR_POLES[1] - margin):
         raise FitError(f"the error core's timing ends at the edge of its range (t1 {1e12 * t1:.1f} ps, "
                        f"t2 {1e12 * t2:.1f} ps, pole {1e12 * tau:.1f} ps)")
-    left, gain = cost(t1, t2, tau)
     share = float(np.sqrt(left / spread))
     if not share <= max_residual:
         raise FitError(f"the error core's timing fit leaves {100 * share:.1f}% of e")
-    linear, cubic = filtered[tau]
-    offset = float(np.mean(np.interp(grid, time, columns[1])[window]
-                           - gain * (delayed(linear, t1) - delayed(cubic, t2))[window]))
-    return {"t1": float(t1), "t2": float(t2), "tau": float(tau), "gain": float(gain), "c": offset,
-            "residual": share}
+    settled = np.interp(grid, time, columns[1])[lead:grid.size - tail]
+    offset = float(np.mean(settled - gain * column(t1, t2, tau)))
+    return {"t1": t1, "t2": t2, "tau": tau, "gain": float(gain), "c": offset, "residual": share}
 
 
 def correction_gain(correction, differential):
@@ -451,12 +471,14 @@ def offset_fit(held, loop):
             "k_residual": share}
 
 
-def fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps, held, loop):
+def fit_blocks(open_wave, open_weights, error_wave, sweep, grad_dc, grad_tran, maps, held, loop):
     """Every model parameter from the block simulations; any fit that fails raises FitError."""
     params = {}
     residual = lane.FIT_RESIDUAL
     window = open_wave["t"] >= OPEN_SKIP
     run = {key: value[window] for key, value in open_wave.items()}
+    window = error_wave["t"] >= OPEN_SKIP
+    error_run = {key: error_wave[key][window] for key in ("t", "y", "e")}
 
     # DC GAINS
     small = np.abs(sweep["pin"]) <= 0.02
@@ -506,12 +528,17 @@ def fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps, held, l
     left = float(np.sqrt(np.mean((basis @ np.array([a, b, c]) - sweep["e"][span]) ** 2)))
     if not (a > 0 and b > 0) or left > 0.1 * np.ptp(sweep["e"][span]):
         raise FitError(f"the error core's cubic fit gives a = {a}, b = {b}, residual {left}")
-    timing = error_timing(run["t"], run["y"], run["e"], a, b, residual)
+    amplitude = float(np.sqrt(a / b))
+    reach = float(np.max(np.abs(error_run["y"])))
+    if not reach > ERROR_REACH * amplitude:
+        raise FitError(f"x_eq reaches {1e3 * reach:.1f} mV in the error core's record, short of its "
+                       f"{1e3 * amplitude:.1f} mV amplitude")
+    timing = error_timing(error_run["t"], error_run["y"], error_run["e"], a, b, residual)
     dynamic = timing["gain"]
     if not 0.5 < dynamic < 1.5:
         raise FitError(f"the error core's gain in the transient is {dynamic:.2f} times its DC gain")
     (linear, cubic), tau = shared_poles([timing["t1"], timing["t2"]], timing["tau"])
-    params["error"] = {"a": float(a), "b": float(b), "c": float(c), "amplitude": float(np.sqrt(a / b)),
+    params["error"] = {"a": float(a), "b": float(b), "c": float(c), "amplitude": amplitude,
                        "dynamic": dynamic,
                        "lin": linear, "cub": cubic, "tau": tau, "t1": timing["t1"], "t2": timing["t2"],
                        "timing_tau": timing["tau"], "timing_residual": timing["residual"]}
@@ -563,14 +590,15 @@ def fit_all(env, itune, wcm, maps, pool=None):
     """The block simulations, side by side when a pool is given, then the fits."""
     sweep = dc_sweep(env, itune, wcm, maps)
     levels = gradient_levels(sweep)
-    jobs = [(open_loop, (env, itune, wcm, maps)), (gradient_dc, (env, levels)), (gradient_tran, (env, levels)),
+    jobs = [(open_loop, (env, itune, wcm, maps)), (open_loop, (env, itune, wcm, maps, "error", ERROR_WEIGHTS)),
+            (gradient_dc, (env, levels)), (gradient_tran, (env, levels)),
             (offset_gain, (env, itune, wcm, maps)), (offset_loop, (env, itune, wcm, maps))]
     if pool is None:
         results = [job(*args) for job, args in jobs]
     else:
         results = [future.result() for future in [pool.submit(job, *args) for job, args in jobs]]
-    (open_wave, open_weights), grad_dc, grad_tran, held, loop = results
-    return fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps, held, loop)
+    (open_wave, open_weights), (error_wave, _), grad_dc, grad_tran, held, loop = results
+    return fit_blocks(open_wave, open_weights, error_wave, sweep, grad_dc, grad_tran, maps, held, loop)
 
 
 def gradient_levels(sweep):

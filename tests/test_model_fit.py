@@ -141,15 +141,16 @@ def test_offset_fit_gives_the_unity_gain_as_rate_times_k():
     assert found["rate"] * found["k"] == pytest.approx(2 * np.pi * 0.27e6, rel=0.01)
 
 
-def error_record(t1, t2, tau, gain, a=3.9, b=396.0, seconds=2.6e-9):
-    """e from a y with an echo, through the cubic with its own delays and a one-pole recursion."""
+def error_record(t1, t2, tau, gain, a=3.9, b=396.0, seconds=2.6e-9, level=0.095):
+    """e from a y with an echo, through the cubic with its own delays and a one-pole recursion.
+    At the default level x_eq settles near the core's amplitude, sqrt(a / b)."""
     step = 0.25e-12
     time = np.arange(0, seconds, step)
     data = prbs7(int(seconds / 100e-12) + 2)
     symbols = np.floor(time / 100e-12).astype(int)
     smooth = np.convolve(np.where(data[symbols] > 0, 1.0, -1.0), np.ones(80) / 80, mode="same")
     echo = np.interp(time - 50e-12, time, smooth)
-    y = 0.05 * (smooth + 0.3 * echo)
+    y = level / 1.3 * (smooth + 0.3 * echo)
     drive = a * np.interp(time - t1, time, y) - b * np.interp(time - t2, time, y) ** 3
     e = np.empty_like(drive)
     state = drive[0]
@@ -167,9 +168,24 @@ def test_error_timing_recovers_both_delays_and_the_gain():
     assert found["t2"] == pytest.approx(35e-12, abs=1e-12)
     assert found["tau"] == pytest.approx(60e-12, abs=2e-12)
     assert found["gain"] == pytest.approx(0.9, rel=0.02)
+    assert found["c"] == pytest.approx(1e-3, abs=2e-4)
     assert found["residual"] < 0.02
     swapped = fit.error_timing(time, y, error_record(35e-12, 20e-12, 60e-12, 0.9)[2], 3.9, 396.0, 0.3)
     assert swapped["t2"] - swapped["t1"] == pytest.approx(-15e-12, abs=1e-12)
+
+
+def test_error_timing_finds_the_skew_among_delays_and_poles_that_trade():
+    time, y, e = error_record(70e-12, 73e-12, 140e-12, 1.1)
+    found = fit.error_timing(time, y, e, 3.9, 396.0, 0.3)
+    assert found["t2"] - found["t1"] == pytest.approx(3e-12, abs=1e-12)
+    assert found["t1"] + found["tau"] == pytest.approx(210e-12, abs=5e-12)
+
+
+def test_error_timing_keeps_a_doubled_gain_and_refuses_a_flipped_sign():
+    time, y, e = error_record(20e-12, 25e-12, 80e-12, 2.0)
+    assert fit.error_timing(time, y, e, 3.9, 396.0, 0.3)["gain"] == pytest.approx(2.0, rel=0.02)
+    with pytest.raises(fit.FitError):
+        fit.error_timing(time, y, -e, 3.9, 396.0, 0.3)
 
 
 def test_error_timing_refuses_a_garbled_record():
@@ -184,6 +200,8 @@ def test_error_timing_refuses_a_garbled_record():
         fit.error_timing(time, y[:-1], e, 3.9, 396.0, 0.3)
     with pytest.raises(fit.FitError):
         fit.error_timing(time, y, error_record(20e-12, 170e-12, 60e-12, 0.9)[2], 3.9, 396.0, 0.3)
+    with pytest.raises(fit.FitError):
+        fit.error_timing(time, y, error_record(20e-12, 20e-12, 260e-12, 0.9)[2], 3.9, 396.0, 0.3)
 
 
 def test_channel_starts_at_rest():
