@@ -10,14 +10,21 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 from measure.evm import prbs7  # noqa: E402
-from measure.skew import fit_delay, fit_error_timing  # noqa: E402
+from measure.skew import fit_delay  # noqa: E402
 from measure.transfer import line_fit, read_columns  # noqa: E402
 
 OPEN_SYMBOLS = 60        # open-loop lane transient, PRBS7 through the channel
 OPEN_SKIP = 1e-9         # start of the open-loop fits, past the rest before the first symbol
-OPEN_WEIGHTS = (0.5, 0.0)  # h0 = 0.5 keeps e well away from zero, so both of its parts carry signal
+OPEN_WEIGHTS = (0.5, 0.0)  # line, taps and regressors, with the taps well short of their limit
 SWEEP = 0.16             # input of the lane's DC sweep, single-ended, at h0 = 1
 ERROR_SPAN = 1.4         # the error core's cubic is fitted for |x_eq| up to this many A
+ERROR_GRID = 0.5e-12     # time step of the error core's timing fit
+ERROR_DELAYS = (-50e-12, 150e-12)  # range of the linear part's delay in that fit
+ERROR_SKEW = 40e-12      # range of the cubic's delay against the linear part's
+ERROR_POLES = (0.0, 200e-12)       # range of its common pole
+ERROR_STEPS = (10e-12, 1e-12, 10e-12)  # coarse steps of delay, skew and pole
+ERROR_SETTLE = 0.8e-9    # left out of that fit at the record's start, while the pole settles
+ERROR_REACH = 0.4        # least peak x_eq of the open-loop record, as a share of the core's amplitude
 DELAY_POLES = 3          # poles that stand for one fitted delay
 GRAD_EDGE = 20e-12
 GRAD_SYMBOLS = 100       # gradient transient, e as PRBS7 levels
@@ -25,6 +32,11 @@ GRAD_RELEASE = 1e-9      # en1 falls here in the gradient transient, en2 one clo
 GRAD_FIT_START = 6e-9     # past both level shifters after en2 falls
 SOURCE_R = 160           # delay cell output resistance, as the drift bench drives the regressors
 ERROR_R = 50             # error core follower output resistance
+CORRECTION_SPAN = 0.04   # held offset correction, swept over +-this many volts
+CORRECTION_STEP = 0.02
+LOOP_DECADES = (2, 8)    # AC run of the offset loop, 1e2 to 1e8 Hz
+LOOP_MARGIN = (60, 120)  # phase margin, degrees, inside which the loop is taken as an integrator
+LOOP_MIN_GAIN = 10       # loop gain at the lowest frequency, below which it is no integrator
 
 
 # Every block boundary of the lane, differential
@@ -116,6 +128,48 @@ def dc_sweep(env, itune, wcm, maps, name="sweep"):
     return sweep
 
 
+def offset_gain(env, itune, wcm, maps, name="offset_gain"):
+    """x_eq against the adder's held offset correction, input at rest, at the DC sweep's weights."""
+    weights = [lane.to_weight(maps[0], 1.0), lane.to_weight(maps[1], 0.0)]
+    lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1), offset_hold=0.0)
+    lines += lane.dc_source_lines(env)
+    control = [lane.SHUNT, f"dc voffset_hold {-CORRECTION_SPAN} {CORRECTION_SPAN + 1e-6} {CORRECTION_STEP}",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {name} v(out_p)-v(out_n)"]
+    lane.run_deck(env, name, lines, control)
+    correction, differential = checked("offset correction sweep", read_columns, env["folder"] / name, 2)
+    points = int(round(2 * CORRECTION_SPAN / CORRECTION_STEP)) + 1
+    if correction.size != points:
+        raise FitError(f"the offset correction sweep holds {correction.size} points, not {points}")
+    return {"correction": correction, "differential": differential}
+
+
+def offset_loop(env, itune, wcm, maps, name="offset_loop"):
+    """Loop gain of the adder's offset loop in the lane, by Blackman's impedance ratio at oc.
+
+    The second AC run puts 1 F on both follower outputs, which stills the OTA's inputs without
+    moving the operating point, as the offset bench does.
+    """
+    weights = [lane.to_weight(maps[0], 1.0), lane.to_weight(maps[1], 0.0)]
+    lines = lane.lane_lines(env, itune, lane.presets(wcm, weights), en_dc=(1, 1)) + lane.dc_source_lines(env) + [
+        "iinj 0 xl.xadd.oc dc 0 ac 1", "ckill_p xl.xadd.fo_p 0 1e-18", "ckill_n xl.xadd.fo_n 0 1e-18"]
+    sweep = f"ac dec 20 1e{LOOP_DECADES[0]} 1e{LOOP_DECADES[1]}"
+    impedance = ["let z_re = real(v(xl.xadd.oc))", "let z_im = imag(v(xl.xadd.oc))"]
+    control = [lane.SHUNT, "save xl.xadd.oc", "set wr_singlescale", "set wr_vecnames",
+               sweep, *impedance, f"wrdata {name}_closed z_re z_im",
+               "alter ckill_p c = 1", "alter ckill_n c = 1",
+               sweep, *impedance, f"wrdata {name}_open z_re z_im"]
+    lane.run_deck(env, name, lines, control)
+    frequency, closed_re, closed_im = checked("offset loop", read_columns, env["folder"] / f"{name}_closed", 3)
+    again, open_re, open_im = checked("offset loop", read_columns, env["folder"] / f"{name}_open", 3)
+    points = 20 * (LOOP_DECADES[1] - LOOP_DECADES[0]) + 1
+    if frequency.size != points or again.size != points or not np.allclose(frequency, again):
+        raise FitError(f"the offset loop's AC runs hold {frequency.size} and {again.size} points, not {points}")
+    closed = closed_re + 1j * closed_im
+    if np.any(closed == 0):
+        raise FitError("the impedance at oc is zero in the offset loop's first AC run")
+    return {"f": frequency, "loop": (open_re + 1j * open_im) / closed - 1}
+
+
 def gradient_lines(env, clamped, x_cm):
     """Tap 0's gradient multiplier and integrator from the bias block, driven through the
     output resistances of the error core and the delay cells. Clamped, the weights are held at
@@ -178,7 +232,9 @@ def gradient_dc(env, levels, name="gradient_dc"):
         f"bep es_p 0 v = {e_cm:.6f} + v(ed) / 2", f"ben es_n 0 v = {e_cm:.6f} - v(ed) / 2",
         f"brp rs_p 0 v = {x_cm:.6f} + v(rd) / 2", f"brn rs_n 0 v = {x_cm:.6f} - v(rd) / 2",
         f"bxp rxs_p 0 v = {x_cm:.6f} + v(xd) / 2", f"bxn rxs_n 0 v = {x_cm:.6f} - v(xd) / 2"]
-    control = [lane.SHUNT, f"dc vs 0 {len(points) - 1} 1", "set wr_singlescale", "set wr_vecnames",
+    # 10 Gohm on every node, not the lane's 1 Tohm: with 1 Tohm the first point stalled on the
+    # bandgap core's npn13G2 at ff_hot.
+    control = ["option rshunt=1e10", f"dc vs 0 {len(points) - 1} 1", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name} v(e_p)-v(e_n) v(xgrad.a_p)-v(xgrad.a_n) v(g_p)-v(g_n) v(wd) "
                "i(vwp)-i(vwn) v(r_p)-v(r_n) v(rx_p)-v(rx_n)"]
     lane.run_deck(env, name, lines, control)
@@ -262,12 +318,166 @@ def product_fit(error, quad, gradient):
     return {"error_limit": error_limit, "quad_limit": quad_limit, "gain": gain, "offset": offset, "residual": share}
 
 
-def fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps):
+def one_pole(signal, tau):
+    """signal on the timing fit's grid through a unit pole, held at its first value before it."""
+    if tau == 0:
+        return signal
+    alpha = np.exp(-ERROR_GRID / tau)
+    length = min(int(np.ceil(12 * tau / ERROR_GRID)) + 1, signal.size)
+    kernel = alpha ** np.arange(length)
+    kernel /= kernel.sum()
+    padded = np.concatenate([np.full(length, signal[0]), signal])
+    size = padded.size + length
+    smooth = np.fft.irfft(np.fft.rfft(padded, size) * np.fft.rfft(kernel, size), size)
+    return smooth[length:length + signal.size]
+
+
+def error_timing(time, y, e, a, b, max_residual):
+    """e = g P[a y(t - t1) - b y(t - t2)^3] + c with the DC shape a, b held; returns t1, t2, tau
+    (P's time constant), g, c and the residual as a share of e's rms.
+
+    The fit's error is a narrow valley along t2 = t1, a few ps wide, while the delay and the pole
+    trade against each other over tens of ps. So the coarse search steps the skew t2 - t1 finely
+    and the delay and pole coarsely, and a fine search on the record's own grid follows.
+    """
+    time = np.asarray(time, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in (y, e)]
+    if any(column.shape != time.shape for column in columns) or time.size < 64 or np.any(np.diff(time) <= 0):
+        raise FitError("the error core's record needs a rising time scale and equal columns")
+    if not all(np.all(np.isfinite(column)) for column in [time, *columns]) or not (a > 0 and b > 0):
+        raise FitError("the error core's record or its DC shape is not finite and positive")
+    grid = np.arange(time[0], time[-1], ERROR_GRID)
+    level = np.interp(grid, time, columns[0])
+    lead = int(round(ERROR_SETTLE / ERROR_GRID))
+    tail = int(round((ERROR_SKEW - ERROR_DELAYS[0]) / ERROR_GRID)) + 1
+    if grid.size - lead - tail < 1000:
+        raise FitError(f"the error core's record of {1e9 * (time[-1] - time[0]):.2f} ns is too short")
+    target = np.interp(grid, time, columns[1])[lead:grid.size - tail]
+    target = target - target.mean()
+    spread = float(np.dot(target, target))
+    if spread == 0:
+        raise FitError("e does not move")
+    filtered = {}
+
+    def part(signal, delay):
+        shift = int(round(delay / ERROR_GRID))
+        return signal[lead - shift:grid.size - tail - shift]
+
+    def column(t1, t2, tau):
+        if tau not in filtered:
+            filtered[tau] = (one_pole(a * level, tau), one_pole(b * level**3, tau))
+        linear, cubic = filtered[tau]
+        return part(linear, t1) - part(cubic, t2)
+
+    def cost(t1, t2, tau):
+        trial = column(t1, t2, tau)
+        trial = trial - trial.mean()
+        power = float(np.dot(trial, trial))
+        if power == 0:
+            return spread, 0.0
+        projection = float(np.dot(trial, target))
+        if projection <= 0:
+            return spread, 0.0
+        return spread - projection**2 / power, projection / power
+
+    def inside(t1, skew, tau):
+        return (ERROR_DELAYS[0] <= t1 <= ERROR_DELAYS[1] and abs(skew) <= ERROR_SKEW
+                and ERROR_POLES[0] <= tau <= ERROR_POLES[1])
+
+    def search(trials):
+        found = [(cost(t1, t1 + skew, tau)[0], t1, skew, tau) for t1, skew, tau in trials if inside(t1, skew, tau)]
+        return min(found)[1:]
+
+    delay_step, skew_step, pole_step = ERROR_STEPS
+    ranges = [np.arange(ERROR_DELAYS[0], ERROR_DELAYS[1] + 1e-15, delay_step),
+              np.arange(-ERROR_SKEW, ERROR_SKEW + 1e-15, skew_step),
+              np.arange(ERROR_POLES[0], ERROR_POLES[1] + 1e-15, pole_step)]
+    best = search((t1, skew, tau) for tau in ranges[2] for t1 in ranges[0] for skew in ranges[1])
+    steps = np.arange(-10, 11) * ERROR_GRID
+    skews = np.arange(-4, 5) * ERROR_GRID
+    for _ in range(20):
+        t1, skew, tau = best
+        fine = search((t1 + dt, skew + ds, tau + dp) for dp in steps for dt in steps for ds in skews)
+        if np.allclose(fine, best, rtol=0, atol=ERROR_GRID / 4):
+            break
+        best = fine
+    else:
+        raise FitError("the error core's fine timing search does not settle")
+    t1, skew, tau = (float(value) for value in best)
+    t2 = t1 + skew
+    left, gain = cost(t1, t2, tau)
+    if not gain > 0:
+        raise FitError("e falls as x_eq rises through zero in the error core's record")
+    # Half a grid step of margin, because the grid's own end points carry rounding
+    margin = ERROR_GRID / 2
+    if not (ERROR_DELAYS[0] + margin < t1 < ERROR_DELAYS[1] - margin and abs(skew) < ERROR_SKEW - margin
+            and tau < ERROR_POLES[1] - margin):
+        raise FitError(f"the error core's timing ends at the edge of its range (t1 {1e12 * t1:.1f} ps, "
+                       f"t2 {1e12 * t2:.1f} ps, pole {1e12 * tau:.1f} ps)")
+    share = float(np.sqrt(left / spread))
+    if not share <= max_residual:
+        raise FitError(f"the error core's timing fit leaves {100 * share:.1f}% of e")
+    settled = np.interp(grid, time, columns[1])[lead:grid.size - tail]
+    offset = float(np.mean(settled - gain * column(t1, t2, tau)))
+    return {"t1": t1, "t2": t2, "tau": tau, "gain": float(gain), "c": offset, "residual": share}
+
+
+def correction_gain(correction, differential):
+    """k, single-ended x_eq volts taken off per volt of offset correction, from the differential
+    x_eq of a held-correction sweep; returns (k, largest residual as a share of the span)."""
+    slope, intercept = checked("offset correction", line_fit, correction, np.asarray(differential) / 2)
+    k = -slope
+    if not np.isfinite(k) or k <= 0:
+        raise FitError(f"x_eq moves by {slope:.4f} V per volt of correction, so the offset loop would not null it")
+    residual = np.asarray(differential) / 2 - (slope * np.asarray(correction) + intercept)
+    share = float(np.max(np.abs(residual))) / (k * float(np.ptp(correction)))
+    if not share < 0.05:
+        raise FitError(f"the held correction leaves {100 * share:.1f}% of its span against a line")
+    return float(k), share
+
+
+def loop_crossing(frequency, loop):
+    """Unity-gain frequency in Hz, phase margin in degrees and lowest-frequency gain in dB of a
+    loop gain that must fall through 1 exactly once, as an integrator's does."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.shape != loop.shape or frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise FitError("the loop gain needs at least three points on a rising frequency scale")
+    if not np.all(np.isfinite(loop)) or np.any(loop == 0):
+        raise FitError("the loop gain holds a zero or a non-finite value")
+    log_gain = np.log(np.abs(loop))
+    crossings = np.nonzero(np.diff(np.sign(log_gain)) != 0)[0]
+    if crossings.size != 1 or log_gain[0] < np.log(LOOP_MIN_GAIN):
+        raise FitError(f"the loop gain crosses 1 {crossings.size} times from {np.abs(loop[0]):.2f} at "
+                       f"{frequency[0]:.3g} Hz")
+    index = crossings[0]
+    fraction = log_gain[index] / (log_gain[index] - log_gain[index + 1])
+    log_frequency = np.log(frequency)
+    ugf = float(np.exp(log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    margin = 180 + float(phase[index] + fraction * (phase[index + 1] - phase[index]))
+    if not LOOP_MARGIN[0] < margin < LOOP_MARGIN[1]:
+        raise FitError(f"the loop's phase margin of {margin:.1f} degrees is no integrator's")
+    return ugf, margin, float(20 * np.log10(np.abs(loop[0])))
+
+
+def offset_fit(held, loop):
+    """The adder's offset loop as the model takes it: k, and the rate that gives the lane's
+    unity-gain angular frequency as rate times k."""
+    k, share = correction_gain(held["correction"], held["differential"])
+    ugf, margin, low_gain = loop_crossing(loop["f"], loop["loop"])
+    return {"k": k, "rate": 2 * np.pi * ugf / k, "ugf": ugf, "phase_margin": margin, "loop_gain_db": low_gain,
+            "k_residual": share}
+
+
+def fit_blocks(open_wave, open_weights, error_wave, sweep, grad_dc, grad_tran, maps, held, loop):
     """Every model parameter from the block simulations; any fit that fails raises FitError."""
     params = {}
     residual = lane.FIT_RESIDUAL
     window = open_wave["t"] >= OPEN_SKIP
     run = {key: value[window] for key, value in open_wave.items()}
+    window = error_wave["t"] >= OPEN_SKIP
+    error_run = {key: error_wave[key][window] for key in ("t", "y", "e")}
 
     # DC GAINS
     small = np.abs(sweep["pin"]) <= 0.02
@@ -296,6 +506,8 @@ def fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps):
     params["tap_scale"] = [gain_in, gain_in * gains[0]]
     fit = checked("forward", fit_delay, run["t"], run["x0"], run["y"], max_residual=residual)
     params["adder"] = {"taus": poles(fit.td, fit.tau), "group_delay": fit.group_delay}
+
+    params["adder"].update(offset_fit(held, loop))
     params["tap_offset"] = float(np.interp(0, sweep["pin"], sweep["y"]))
 
     # The DC weight map sets h(w), and the open-loop run sets the gain at the operating amplitude and
@@ -315,16 +527,20 @@ def fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps):
     left = float(np.sqrt(np.mean((basis @ np.array([a, b, c]) - sweep["e"][span]) ** 2)))
     if not (a > 0 and b > 0) or left > 0.1 * np.ptp(sweep["e"][span]):
         raise FitError(f"the error core's cubic fit gives a = {a}, b = {b}, residual {left}")
-    timing = checked("error core", fit_error_timing, run["t"], run["y"], run["e"], max_residual=residual)
-    # The open-loop run barely reaches the cubic, so only its linear gain scales the DC shape
-    dynamic = timing.a / a
+    amplitude = float(np.sqrt(a / b))
+    reach = float(np.max(np.abs(error_run["y"])))
+    if not reach > ERROR_REACH * amplitude:
+        raise FitError(f"x_eq reaches {1e3 * reach:.1f} mV in the error core's record, short of its "
+                       f"{1e3 * amplitude:.1f} mV amplitude")
+    timing = error_timing(error_run["t"], error_run["y"], error_run["e"], a, b, residual)
+    dynamic = timing["gain"]
     if not 0.5 < dynamic < 1.5:
-        raise FitError(f"the error core's linear gain in the transient is {dynamic:.2f} times its DC gain")
-    (linear, cubic), tau = shared_poles([timing.t1, timing.t2], timing.tau)
-    params["error"] = {"a": float(a), "b": float(b), "c": float(c), "amplitude": float(np.sqrt(a / b)),
+        raise FitError(f"the error core's gain in the transient is {dynamic:.2f} times its DC gain")
+    (linear, cubic), tau = shared_poles([timing["t1"], timing["t2"]], timing["tau"])
+    params["error"] = {"a": float(a), "b": float(b), "c": float(c), "amplitude": amplitude,
                        "dynamic": dynamic,
-                       "lin": linear, "cub": cubic, "tau": tau, "t1": timing.t1, "t2": timing.t2,
-                       "timing_tau": timing.tau}
+                       "lin": linear, "cub": cubic, "tau": tau, "t1": timing["t1"], "t2": timing["t2"],
+                       "timing_tau": timing["tau"], "timing_residual": timing["residual"]}
 
     # REGRESSOR NETWORKS
     # The two branches meet at the quad, so both inputs share one delay and pole. Their gains come
@@ -373,13 +589,14 @@ def fit_all(env, itune, wcm, maps, pool=None):
     """The block simulations, side by side when a pool is given, then the fits."""
     sweep = dc_sweep(env, itune, wcm, maps)
     levels = gradient_levels(sweep)
-    jobs = [(open_loop, (env, itune, wcm, maps)), (gradient_dc, (env, levels)), (gradient_tran, (env, levels))]
+    jobs = [(open_loop, (env, itune, wcm, maps)), (gradient_dc, (env, levels)), (gradient_tran, (env, levels)),
+            (offset_gain, (env, itune, wcm, maps)), (offset_loop, (env, itune, wcm, maps))]
     if pool is None:
         results = [job(*args) for job, args in jobs]
     else:
         results = [future.result() for future in [pool.submit(job, *args) for job, args in jobs]]
-    (open_wave, open_weights), grad_dc, grad_tran = results
-    return fit_blocks(open_wave, open_weights, sweep, grad_dc, grad_tran, maps)
+    (open_wave, open_weights), grad_dc, grad_tran, held, loop = results
+    return fit_blocks(open_wave, open_weights, open_wave, sweep, grad_dc, grad_tran, maps, held, loop)
 
 
 def gradient_levels(sweep):
