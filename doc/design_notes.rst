@@ -858,6 +858,26 @@ Behavioural model
   0.6 V, carries nothing at the operating swing, and it has no input short, so its gain mode
   starts about 20 symbols earlier after release.
 
+- The model carries the adder's offset loop: the sum less k times a correction state, which
+  integrates y, so that the loop's unity-gain angular frequency is k times the rate. k comes
+  from a DC sweep of the held correction in the lane, and the unity-gain frequency from the same
+  Blackman impedance ratio that the offset bench reads (k = 0.314 and 2.68 MHz at tt).
+- After the offset loop and the lane bench's new start went in, the error core's timing fit gave
+  each part of e its own gain and traded the cubic against the linear part. At tt it put the
+  cubic 150 ps late, the end of its range, with its sign flipped, and the model diverged from the
+  reset preset. Model runs on fixed fits showed the loop's fixed point resting on the skew
+  between the two parts (t1 and t2 of 20 and 10 ps put tap 1 as the main tap, 23.5 and 26.5 ps
+  gave h1 / h0 = -0.32). The fit now holds e's DC shape, keeps its gain positive, and steps the
+  skew in 1 ps against 10 ps for the delay and the pole, because its error is a valley a few ps
+  wide along t2 = t1.
+- A record of its own at h0 = 1, where x_eq settles at the core's amplitude and the two parts
+  cancel, could not be fitted at ss_hot (31 to 37% residual in every form tried), so the error
+  core is fitted on the h0 = 0.5 record with the other blocks. A record whose x_eq peaks under
+  0.4 of the core's amplitude fails, because its cubic part carries too little.
+- The gradient DC deck's first point stalled on the bandgap core's npn13G2 at ff_hot with the
+  lane's 1 Tohm shunt once the error core's common mode moved by the output followers' change.
+  It runs with 10 Gohm on every node.
+
 KLU operating points
 --------------------
 
