@@ -253,7 +253,10 @@ at the same corner: the delay trim, the lane's DC weight map and transfer, a 60-
 lane transient with the weights forced (each cell's gain and delay from its own input and output
 in the lane's loads, the regressor networks' common delay, the error core's two delays), and
 decks of a gradient multiplier and an integrator loaded as in the lane (the networks' gains, the
-gradient's gain and the integrator's rate, leak and offset). The crossed regressor network is a
+gradient's gain and the integrator's rate, leak and offset), and the adder's offset loop (its
+correction gain from a DC sweep of the held correction, its unity-gain frequency from the loop's
+impedance ratio). The error core's timing is fitted with its DC shape held, because a free gain
+for each part traded the cubic against the linear part. The crossed regressor network is a
 coupled two-port, because each branch ends on the other cell's antiphase.
 
 Model bench at the five corners (model fitted to the schematic, CI run):

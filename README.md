@@ -180,6 +180,7 @@ module for the layout, and the IHP SG13G2 kit under `$PDK_ROOT`. Python packages
 
     python3 -m pip install -r requirements.txt
     make lane             # the lane at tt: EVM, converged weights, eye and weight plots in build/lane/
+    make lane-mismatch    # the lane under mismatch: six samples at 2.25 V and 0 C and three at tt, in build/lane_mismatch/
     make layout           # the drawn core's GDS in build/layout/
     make flow             # the control logic through the stock OpenROAD flow, in build/flow/
     make model-converge   # the model from reset at every corner over 20,000 symbols, in build/model/
