@@ -26,13 +26,16 @@ Pins
 ============ ================== =====================================================================
 pin          direction          function
 ============ ================== =====================================================================
-vdd, vss     supply             2.5 V analog supply (2.25 to 2.75 V) and ground
+vdd, vss     supply             2.5 V analog supply (2.25 to 2.75 V) and ground; the supply must
+                                take at least 1 us to rise (see Levels and biasing)
 vdig         supply             1.2 V logic supply, used only by the level shifters' input side
 in_p, in_n   input              data, DC coupled at vdd - 0.2 V, 50 ohm to an internal common mode per side
 out_p, out_n output             x_eq, amplitude A per side at convergence, common mode vdd - 0.2 V
 iref         input              100 uA bias reference, sunk from the pin
 itune        input              delay tune current, 50 to 400 uA, shared by the three delay cells
-wpre0_p/n    input              preset level of weight 0, around wcm (differential 0.3 V is full scale)
+wpre0_p/n    input              preset level of weight 0, around wcm (differential 0.3 V is full
+                                scale); a preset must not exceed the converged weights (see Levels
+                                and biasing)
 wpre1_p/n    input              preset level of weight 1
 en1, en2     input, vdig logic  from the controller: en1 forces the weights to their presets, en2
                                 shorts the integrators' inputs one clock longer
@@ -75,6 +78,18 @@ The weights are preset with en1 high through 100 ohm sources at wpre. The reset 
 h0 = 0.5, h1 = 0. After en2 falls the weights adapt until freeze is asserted. The adder's offset
 loop settles in about 1 us, so a preset must last at least that long. The controller's default of
 1024 cycles (2 us at 500 MHz) covers it.
+
+A weight preset must not exceed the converged weights; the reset preset h0 = 0.5, h1 = 0 is
+within. A larger preset, up to the 0.3 V full scale, drives x_eq far above A while the loop
+acquires, and was seen to take the error core's output followers past the 1.6 V VCE limit (1.65
+to 1.70 V at tt and ff_cold from w0 = 0.3 V, or from w0 = 0.2 V with w1 = -0.05 V, in lane runs
+on the schematic outside CI, on the revision before the adder's offset loop).
+
+The 2.5 V supply must take at least 1 us to rise from zero. While the bandgap core is still off,
+its npn13G2 collectors sit a PMOS diode under vdd with the emitters near ground, and a faster ramp
+puts them above 1.6 V of VCE before the core starts (2.0 to 2.4 V with a 20 ns ramp and 1.63 to
+1.99 V with 100 ns, in start-up runs on the schematic outside CI); with 1 us they stay at or under
+1.48 V at every corner, and the whole lane ramped in 2 us stays at 1.46 V.
 
 Design decisions
 ----------------

@@ -490,3 +490,22 @@ Lane under mismatch
      - serious
      - Adder offset loop, matched error-core output stage. Weights still walk.
      - Rows evm_mismatch (pending), evm_mismatch_typ, offset_residual, offset_loop_pm.
+
+Conditions of use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - U-1
+     - A preset above the converged weights, or a supply rising faster than 1 us, took an npn13G2
+       past 1.6 V of VCE; no document said so.
+     - moderate
+     - Both stated as conditions in the datasheet and README.
+     - Lane and start-up runs outside CI.

@@ -8,8 +8,10 @@ blindly and in continuous time by the constant modulus algorithm (CMA). The weig
 
 and every block is a hand-written transistor-level SPICE subcircuit on the kit's npn13G2, sg13_hv
 and sg13_lv devices, poly resistors and MIM capacitors. The lane runs from one 2.5 V supply
-(2.25 to 2.75 V, 0 to 85 C), keeps every npn13G2 below 1.6 V of VCE, and takes its preset sequence
-and its hold from a small SystemVerilog controller in the 1.2 V logic domain. The datasheet is
+(2.25 to 2.75 V, 0 to 85 C), keeps every npn13G2 below 1.6 V of VCE as long as its supply takes at
+least 1 us to rise and its weight presets do not exceed the converged weights (the datasheet's
+levels and biasing), and takes its preset sequence and its hold from a small SystemVerilog
+controller in the 1.2 V logic domain. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
