@@ -149,24 +149,25 @@ cmfb_pm (deg)                at least 45     55.0    52.7    52.7    58.0    57.
 hold_entry (%)               at most 1       0.40    0.04    0.09    0.16    0.01    schematic
 hold_exit (%)                at most 1       0.52    0.41    0.19    0.51    0.20    schematic
 hold_droop (% / 100 sym.)    at most 0.01    1.8e-6  6.4e-6  4.8e-6  4.6e-6  9.0e-6  schematic
-tapmul_linearity (%)         at most 5       2.5     1.7     1.8     3.9     2.8     schematic
-tapmul_vcb (V)               at least -0.15  -0.12   -0.13   -0.12   -0.12   -0.13   schematic
+tapmul_linearity (%)         at most 5       2.6     1.8     1.8     3.9     2.9     schematic
+tapmul_vcb (V)               at least -0.15  -0.11   -0.11   -0.10   -0.11   -0.12   schematic
 tapmul_range (h)             at least 1.6    1.78    1.77    1.35    2.03    1.63    schematic
 errgen_zero (x A)            0.95 to 1.05    0.991   0.998   1.013   0.983   0.984   schematic
-errcore_skew (ps)            -5 to 5         0.6     1.6     0.8     0.0     -0.5    schematic
+errcore_skew (ps)            -5 to 5         0.7     1.6     0.8     0.1     -0.5    schematic
 bias_startup                 1               1       1       1       1       1       schematic
 bias_stability (deg)         at least 45     65.8    67.0    70.4    62.6    66.4    schematic
-evm (%)                      20 at tt, 25    3.3     2.7     4.7     2.4     4.5     schematic
-model_gap (points)           at most 3       2.4     2.3     7.2     0.5     0.6     model
+offset_loop_pm (deg)         at least 45     68.5    65.2    73.4    67.6    74.5    schematic
+evm (%)                      20 at tt, 25    3.7     3.0     5.8     2.5     4.9     schematic
+model_gap (points)           at most 3       0.2     1.3     2.5     0.8     0.4     model
 h1_ratio                     -0.35 to -0.08  -0.24   -0.28   -0.05   -0.29   -0.12   schematic
-prerun_drift (%)             at most 1       3.4     4.8     0.6     0.6     1.5     schematic
-settle (%)                   at most 2       4.7     2.2     7.8     0.3     10.1    schematic
-overshoot (%)                at most 10      7.1     6.0     8.3     9.4     14.7    schematic
-release_step (%)             at most 1       0.75    0.69    0.77    0.41    0.36    schematic
-regressor_skew0 (ps)         -30 to 50       16      -4      10      17      33      schematic
-regressor_skew1 (ps)         -30 to 50       33      9       36      29      53      schematic
-vce_max (V)                  at most 1.6     1.45    1.48    1.38    1.50    1.39    schematic
-vcb_min (V)                  at least -0.2   -0.31   -0.29   -0.28   -0.38   -0.36   schematic
+prerun_drift (%)             at most 1       3.4     4.8     0.6     0.8     1.5     schematic
+settle (%)                   at most 2       5.0     2.6     8.5     0.6     9.9     schematic
+overshoot (%)                at most 10      7.9     7.0     5.7     12.9    14.6    schematic
+release_step (%)             at most 1       0.77    0.70    0.79    0.41    0.36    schematic
+regressor_skew0 (ps)         -30 to 50       22      3       16      25      38      schematic
+regressor_skew1 (ps)         -30 to 50       39      17      41      37      58      schematic
+vce_max (V)                  at most 1.6     1.40    1.42    1.32    1.46    1.33    schematic
+vcb_min (V)                  at least -0.2   -0.29   -0.29   -0.28   -0.29   -0.28   schematic
 model_converge (symbols)     at most 20,000  123     128     296     100     168     model
 model_evm_ch3 (%), stretch   at most 15      3.3     3.5     9.2     3.7     2.4     model
 ============================ =============== ======= ======= ======= ======= ======= =========
@@ -176,15 +177,18 @@ Rows at one point (CI run):
 ============================== ================================ ============================ =========
 row                            limit                            figure                       from
 ============================== ================================ ============================ =========
-power (mW), tt                 at most 100                      94.2                         schematic
-drift, 2.25 V and 0 C          at least 38 of 40 samples        27 of 40 (0.675)             schematic
+power (mW), tt                 at most 100                      95.2                         schematic
+drift, 2.25 V and 0 C          at least 38 of 40 samples        24 of 40 (0.60)              schematic
 modulus, 2.25 V and 0 C        at least 38 of 40 samples        31 of 40 (0.775)             schematic
+offset_residual, 2.25 V, 0 C   at least 38 of 40 samples        39 of 40 (0.975)             schematic
+evm_mismatch_typ (%), tt       at most 20 in samples 1 and 2    10.3, 9.2                    schematic
+evm_mismatch (%), 2.25 V, 0 C  at most 25 in samples 1 and 2    26.0, 10.3                   schematic
 hold_droop_mismatch            at most 0.01 in each of 16       3.1e-6 to 6.3e-6             schematic
-held_move, tt (%)              at most 0.3                      0.10                         schematic
-held_release, tt (%)           at most 1                        0.17                         schematic
+held_move, tt (%)              at most 0.3                      0.12                         schematic
+held_release, tt (%)           at most 1                        0.28                         schematic
 ctrl_bench, ctrl_reset         0                                0, 0                         RTL
 flow_violations                0                                0                            routed
-flow_setup, flow_hold (ns)     at least 0, slow and fast        0.594, 0.107                 routed
+flow_setup, flow_hold (ns)     at least 0, slow and fast        0.298, 0.104                 routed
 ============================== ================================ ============================ =========
 
 .. figure:: img/group_delay_extracted.png
@@ -255,8 +259,8 @@ Over 16 fixed-seed mismatch samples at 2.25 V and 0 C the droop lies at 3.1e-6 t
 The time to 1% is extrapolated from the droop over a 1 us hold. A held weight droops by leakage
 alone, so a hold keeps the weights within 1% of full scale for at least 1 ms at every corner and
 over the mismatch samples. With data running at tt, a weight held for about 100 symbols moves by
-0.10% of full scale, the data's feedthrough onto the held node, and the release from hold
-moves it by 0.17% (lane bench, tt, schematic, CI run).
+0.12% of full scale, the data's feedthrough onto the held node, and the release from hold
+moves it by 0.28% (lane bench, tt, schematic, CI run).
 
 Behavioural model
 -----------------
@@ -291,8 +295,9 @@ error core's own A (mV)        99.5   100.7   99.5   101.5   97.2
 
 Delay B passes more than A and C because the regressor networks couple it to C (DR-40). The
 three-tap channel's figure is the specification's stretch row (below 15%). On the lane bench's
-own 300-symbol run the model's EVM lies 0.5 to 2.4 points from the transistors' at four corners
-and 7.2 points at ss_hot (model_gap, below).
+own 300-symbol run the model's EVM lies 0.2 to 2.5 points from the transistors' at every corner
+(model_gap), and its h1 / h0 within 0.04 of the lane's (-0.04 against -0.05 at ss_hot, -0.23
+against -0.24 at tt).
 
 The model converges from the reset preset to below 20% EVM within 100 to 296 symbols at every
 corner, against the specification's 20,000. It reproduces neither the lane's dead echo mode at
@@ -337,28 +342,25 @@ Every miss below stands in ``signoff/pending`` with its figure and reason.
   schematic and by 3.9 to 14.0 ps on the extracted cell, against 4 ps. The emitter zeros stay
   fixed while the trim moves the collector poles, so the band tilts at the ss corners, and the
   self-heating network leaves a dip near 0.1 GHz.
-- Drift. 27 of 40 mismatch samples at 2.25 V and 0 C update at under 3% of the full-scale rate,
+- Drift. 24 of 40 mismatch samples at 2.25 V and 0 C update at under 3% of the full-scale rate,
   against 38. The gradient quad's offset at zero regressor binds. The drift bench takes its full
   scale with 118 mV of regressor at the quad, while the lane's quads see 14 to 29 mV rms, so the
   lane's own drift is about five times the bench's figure.
-- The echo mode at ss_hot. The lane converges to h1 / h0 = -0.049 there, outside -0.35 to -0.08,
+- The echo mode at ss_hot. The lane converges to h1 / h0 = -0.050 there, outside -0.35 to -0.08,
   because each delay cell passes only 0.4 to 0.5 under its loads and the echo mode has no
-  restoring force. EVM still passes there (4.7%), because the NRZ echo at T/2 leaves the second
+  restoring force. EVM still passes there (5.8%), because the NRZ echo at T/2 leaves the second
   half of each symbol clean.
 - The loop's speed. The pre-run's last two periods differ by 1.5 to 4.8% at three corners against
-  1%, the weights sit 2.2 to 10.1% from their converged values at symbol 200 at four corners
-  against 2%, and h0 overshoots by 14.7% at ff_hot against 10%. The echo mode is slow, and the
+  1%, the weights sit 2.6 to 9.9% from their converged values at symbol 200 at four corners
+  against 2%, and h0 overshoots by 12.9% at ff_cold and 14.6% at ff_hot against 10%. The echo mode is slow, and the
   loop gain falls five to six times from 0 to 85 C because every current is a flat bandgap V/R.
 - The modulus under mismatch. 31 of 40 samples hold the mean of e's two outer zero crossings
   within 0.9 to 1.1 A, against 38 (0.83 to 1.15 A, 6.9% sigma).
-- Model agreement at ss_hot. The model's EVM on the lane's own run is 7.2 points above the
-  transistors' there, against 3.
-- Tap 1's regressor lands 52.9 ps after e's linear part at ff_hot, against 50 ps.
+- Tap 1's regressor lands 57.6 ps after e's linear part at ff_hot, against 50 ps.
 - The weight swing reaches h = 1.35 at ss_hot against 1.6, because the folded weight pair's
   overdrive grows at slow and hot.
-- Collector headroom. An npn collector falls 0.28 to 0.38 V under its base during the EVM run,
-  against 0.2 V, first in tap 0's gradient quad as the input short turns on at the start of the
-  run.
+- Collector headroom. An npn collector falls 0.28 to 0.29 V under its base during the EVM run,
+  against 0.2 V, in the input stage's pair at every corner.
 - The lane under mismatch. The offset loop holds x_eq within about 3 mV of zero with the input
   at rest, but with the data running the weights still walk off in some samples, driven by the
   gradient multipliers' and integrators' own offset and by e's remaining offset times the

@@ -77,46 +77,58 @@ or per sample where the row takes samples; the full table with every figure is i
 | hold_entry, hold_exit (%) | at most 1 | 0.40, 0.52 | 0.04, 0.41 | 0.09, 0.19 | 0.16, 0.51 | 0.01, 0.20 | 10 to 17 s |
 | hold_droop (% per 100 symbols) | at most 0.01 | 1.8e-6 | 6.4e-6 | 4.8e-6 | 4.6e-6 | 9.0e-6 | (same run) |
 | hold_droop_mismatch | at most 0.01 in each of 16 | 3.1e-6 to 6.3e-6 at 2.25 V, 0 C | | | | | (same run) |
-| tapmul_linearity (%) | at most 5 | 2.5 | 1.7 | 1.8 | 3.9 | 2.8 | 17 to 27 s |
-| tapmul_vcb (V) | at least -0.15 | -0.12 | -0.13 | -0.12 | -0.12 | -0.13 | (same run) |
+| tapmul_linearity (%) | at most 5 | 2.6 | 1.8 | 1.8 | 3.9 | 2.9 | 17 to 27 s |
+| tapmul_vcb (V) | at least -0.15 | -0.11 | -0.11 | -0.10 | -0.11 | -0.12 | (same run) |
 | **tapmul_range (h)** | at least 1.6 | 1.78 | 1.77 | 1.35 | 2.03 | 1.63 | (same run) |
 | errgen_zero (x A) | 0.95 to 1.05 | 0.991 | 0.998 | 1.013 | 0.983 | 0.984 | 43 to 57 s |
-| errcore_skew (ps) | -5 to 5 | 0.6 | 1.6 | 0.8 | 0.0 | -0.5 | (same run) |
+| errcore_skew (ps) | -5 to 5 | 0.7 | 1.6 | 0.8 | 0.1 | -0.5 | (same run) |
 | **modulus** (share of samples) | at least 0.95 | 0.775 at 2.25 V, 0 C | | | | | 8 to 14 s |
 | bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 5 to 7 s |
 | bias_stability (deg) | at least 45 | 65.8 | 67.0 | 70.4 | 62.6 | 66.4 | under 2 s |
-| **drift** (share of samples) | at least 0.95 | 0.675 at 2.25 V, 0 C | | | | | 35 to 58 s |
-| evm_typ, evm (%) | 20 at tt, 25 | 3.3 | 2.7 | 4.7 | 2.4 | 4.5 | 1187 to 1526 s |
-| **model_gap (points)** | at most 3 | 2.4 | 2.3 | 7.2 | 0.5 | 0.6 | (lane) |
+| offset_loop_pm (deg) | at least 45 | 68.5 | 65.2 | 73.4 | 67.6 | 74.5 | CPU |
+| offset_residual (share of samples) | at least 0.95 | 0.975 at 2.25 V, 0 C | | | | | (same run) |
+| **drift** (share of samples) | at least 0.95 | 0.60 at 2.25 V, 0 C | | | | | 35 to 58 s |
+| evm_typ, evm (%) | 20 at tt, 25 | 3.7 | 3.0 | 5.8 | 2.5 | 4.9 | 1187 to 1526 s |
+| model_gap (points) | at most 3 | 0.2 | 1.3 | 2.5 | 0.8 | 0.4 | (lane) |
 | **h1_ratio** | -0.35 to -0.08 | -0.24 | -0.28 | -0.05 | -0.29 | -0.12 | (lane) |
-| model's h1 / h0 on the same run | for information | -0.19 | -0.19 | -0.02 | -0.30 | -0.09 | (lane) |
-| **prerun_drift (%)** | at most 1 | 3.4 | 4.8 | 0.6 | 0.6 | 1.5 | (lane) |
-| **settle (%)** | at most 2 | 4.7 | 2.2 | 7.8 | 0.3 | 10.1 | (lane) |
-| **overshoot (%)** | at most 10 | 7.1 | 6.0 | 8.3 | 9.4 | 14.7 | (lane) |
-| release_step (%) | at most 1 | 0.75 | 0.69 | 0.77 | 0.41 | 0.36 | (lane) |
-| held_move, held_release (%) | at most 0.3, 1 | 0.10, 0.17 | | | | | (lane) |
-| regressor_skew0 (ps) | -30 to 50 | 16 | -4 | 10 | 17 | 33 | (lane) |
-| **regressor_skew1 (ps)** | -30 to 50 | 33 | 9 | 36 | 29 | 53 | (lane) |
-| vce_max (V) | at most 1.6 | 1.45 | 1.48 | 1.38 | 1.50 | 1.39 | (lane) |
-| **vcb_min (V)** | at least -0.2 | -0.31 | -0.29 | -0.28 | -0.38 | -0.36 | (lane) |
-| power (mW) | at most 100 at tt | 94.2 |  |  |  |  | (lane) |
+| model's h1 / h0 on the same run | for information | -0.23 | -0.26 | -0.04 | -0.32 | -0.11 | (lane) |
+| **prerun_drift (%)** | at most 1 | 3.4 | 4.8 | 0.6 | 0.8 | 1.5 | (lane) |
+| **settle (%)** | at most 2 | 5.0 | 2.6 | 8.5 | 0.6 | 9.9 | (lane) |
+| **overshoot (%)** | at most 10 | 7.9 | 7.0 | 5.7 | 12.9 | 14.6 | (lane) |
+| release_step (%) | at most 1 | 0.77 | 0.70 | 0.79 | 0.41 | 0.36 | (lane) |
+| held_move, held_release (%) | at most 0.3, 1 | 0.12, 0.28 | | | | | (lane) |
+| regressor_skew0 (ps) | -30 to 50 | 22 | 3 | 16 | 25 | 38 | (lane) |
+| **regressor_skew1 (ps)** | -30 to 50 | 39 | 17 | 41 | 37 | 58 | (lane) |
+| vce_max (V) | at most 1.6 | 1.40 | 1.42 | 1.32 | 1.46 | 1.33 | (lane) |
+| **vcb_min (V)** | at least -0.2 | -0.29 | -0.29 | -0.28 | -0.29 | -0.28 | (lane) |
+| power (mW) | at most 100 at tt | 95.2 |  |  |  |  | (lane) |
+| evm_mismatch_typ (%), samples 1 and 2 | at most 20 | 10.3, 9.2 | | | | | CPU |
+| **evm_mismatch (%)**, samples 1 and 2 | at most 25 | | 26.0, 10.3 | | | | (same run) |
 | model_converge (symbols) | at most 20,000 | 123 | 128 | 296 | 100 | 168 | 322 to 364 s |
 | model_evm_ch3 (%), stretch | at most 15 | 3.3 | 3.5 | 9.2 | 3.7 | 2.4 | (same run) |
 | ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | under 1 s |
 | flow_violations | 0 | 0 | | | | | 97 s |
-| flow_setup, flow_hold (ns) | at least 0 | 0.594, 0.107 | | | | | (same run) |
+| flow_setup, flow_hold (ns) | at least 0 | 0.298, 0.104 | | | | | (same run) |
 
-The lane equalizes at every corner with EVM of 2.4 to 4.7%. At tt the pre-run's last PRBS7
-period holds h0 = 1.34 and h1 = -0.32, and the EVM over symbols 201 to 300 after the half preset
-is 3.3%, of which the .noise estimate (1.43 mV rms) adds 0.3 point. The echo mode is slow near
-rest: from the pre-run's start at h0 = 1, h1 = 0, h1 still crawls after five periods, while from
-the half preset it passes the pre-run's end point within about 150 symbols, so settle and
-overshoot, which compare the two runs, read the pre-run's shortfall too. At ss_hot tap 1 hardly
-equalizes (h1 / h0 = -0.05). The Verilog-A model, fitted by the lane bench from its own block
-simulations and run on the same stimulus and presets, lies within 2.4 points of the transistors'
-EVM at four corners and 7.2 points above it at ss_hot, where both loops are still moving at
-symbol 300 and the model's output sits about 11% under the lane's. The flow's slacks are the
-worst over its slow and fast corners with a 5% derate.
+Without mismatch the lane equalizes at every corner with EVM of 2.5 to 5.8%. At tt the pre-run's
+last PRBS7 period holds h0 = 1.35 and h1 = -0.32, and the EVM over symbols 201 to 300 after the
+half preset is 3.7%, of which the .noise estimate (1.43 mV rms) adds 0.3 point. The echo mode is
+slow near rest: from the pre-run's start at h0 = 1, h1 = 0, h1 still crawls after five periods,
+while from the half preset it passes the pre-run's end point within about 150 symbols, so settle
+and overshoot, which compare the two runs, read the pre-run's shortfall too. At ss_hot tap 1
+hardly equalizes (h1 / h0 = -0.05). The Verilog-A model, fitted by the lane bench from its own
+block simulations and run on the same stimulus and presets, lies within 2.5 points of the
+transistors' EVM at every corner. The flow's slacks are the worst over its slow and fast corners
+with a 5% derate.
+
+Under the kit's mismatch the lane does not equalize in every sample. With the input at rest
+the adder's offset loop holds x_eq within 3 mV of zero in 39 of 40 samples at 2.25 V and 0 C,
+but with the data running the weights still walk off in some samples, driven by the gradient
+multipliers' and integrators' own offset and by e's remaining offset times the regressors'
+offset. At 2.25 V and 0 C, six
+fixed-seed samples give 26.0, 10.3, 25.5, 33.7, 5.8 and 18.0% against 25%, and at tt three give
+10.3, 9.2 and 22.0% against 20% (`make lane-mismatch`, schematic; CI runs samples 1 and 2 of each
+as rows evm_mismatch and evm_mismatch_typ).
 
 ![Lane eye at tt, symbols 201 to 300 (schematic)](doc/img/lane_eye_tt.png)
 ![Weight trajectories at tt (schematic)](doc/img/lane_weights_tt.png)
@@ -136,12 +148,12 @@ Current of each block at tt, from its own bench (the input stage's is its design
 | aegeq_input | 25 unit sinks | 2.5 |
 | aegeq_delay, three | delay ``icell_ma`` | 3 x 3.82 |
 | aegeq_tapmul, two | tapmul ``tapmul_ma`` | 2 x 3.95 |
-| aegeq_adder | tapmul ``adder_ma`` | 5.79 |
+| aegeq_adder | tapmul ``adder_ma`` | 6.26 |
 | aegeq_errcore | errgen ``errcore_ma`` | 3.88 |
 | aegeq_gradmul, two | errgen ``gradmul_ma`` | 2 x 1.46 |
 | aegeq_integ, two | ota ``idd_ua`` | 2 x 0.64 |
 | aegeq_bias | startup ``bias_ma`` | 1.10 |
-| lane | lane ``power_mw`` / 2.5 V | 37.7 |
+| lane | lane ``power_mw`` / 2.5 V | 38.1 |
 
 ## Drawn core
 
