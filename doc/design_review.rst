@@ -485,10 +485,10 @@ Lane under mismatch
      - fix, or reason for none
      - covered by
    * - M-1
-     - Under mismatch x_eq sat up to 50 mV off its levels and the weights walked off (EVM 18 to
-       68% at 2.25 V, 0 C).
+     - Under mismatch x_eq sat up to 50 mV off and the weights walked off (EVM 18 to 68%,
+       2.25 V, 0 C).
      - serious
-     - Adder offset loop, matched error-core output stage. Weights still walk.
+     - Adder offset loop, matched error core output stage; weights still walk.
      - Rows evm_mismatch (pending), evm_mismatch_typ, offset_residual, offset_loop_pm.
 
 Conditions of use
@@ -505,7 +505,7 @@ Conditions of use
      - covered by
    * - U-1
      - A preset above the converged weights, or a supply rising faster than 1 us, took an npn13G2
-       past 1.6 V of VCE; no document said so.
+       past 1.6 V VCE, undocumented.
      - moderate
-     - Both stated as conditions in the datasheet and README.
+     - Stated in the datasheet and README.
      - Lane and start-up runs outside CI.
