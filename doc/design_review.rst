@@ -485,7 +485,7 @@ Lane under mismatch
      - fix, or reason for none
      - covered by
    * - M-1
-     - Under mismatch x_eq sat up to 50 mV off and the weights walked off (EVM 18 to 68%,
+     - Under mismatch x_eq sat up to 50 mV off; weights walked off (EVM 18 to 68%,
        2.25 V, 0 C).
      - serious
      - Adder offset loop, matched error core output stage; weights still walk.
