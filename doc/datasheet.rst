@@ -168,8 +168,8 @@ regressor_skew0 (ps)         -30 to 50       22      3       16      25      38 
 regressor_skew1 (ps)         -30 to 50       39      17      41      37      58      schematic
 vce_max (V)                  at most 1.6     1.40    1.42    1.32    1.46    1.33    schematic
 vcb_min (V)                  at least -0.2   -0.29   -0.29   -0.28   -0.29   -0.28   schematic
-model_converge (symbols)     at most 20,000  123     128     296     100     168     model
-model_evm_ch3 (%), stretch   at most 15      3.3     3.5     9.2     3.7     2.4     model
+model_converge (symbols)     at most 20,000  125     168     371     101     171     model
+model_evm_ch3 (%), stretch   at most 15      4.6     5.0     7.2     4.3     3.1     model
 ============================ =============== ======= ======= ======= ======= ======= =========
 
 Rows at one point (CI run):
@@ -283,14 +283,14 @@ Model bench at the five corners (model fitted to the schematic, CI run):
 ============================== ====== ======= ====== ======= ======
 figure                         tt     ss_cold ss_hot ff_cold ff_hot
 ============================== ====== ======= ====== ======= ======
-symbols to EVM under 20%       123    128     296    100     168
-h1 / h0 after 20,000 symbols   -0.34  -0.39   -0.28  -0.31   -0.28
-EVM of the last 100 (%)        2.88   2.64    1.69   2.40    4.14
-EVM, 1 + 0.3 z^-1/2 + 0.1 z^-1 3.3    3.5     9.2    3.7     2.4
-delay A gain                   0.44   0.44    0.38   0.46    0.40
+symbols to EVM under 20%       125    168     371    101     171
+h1 / h0 after 20,000 symbols   -0.37  -0.44   -0.35  -0.33   -0.31
+EVM of the last 100 (%)        3.90   3.94    3.00   3.14    4.65
+EVM, 1 + 0.3 z^-1/2 + 0.1 z^-1 4.6    5.0     7.2    4.3     3.1
+delay A gain                   0.44   0.44    0.38   0.47    0.41
 delay B gain                   0.60   0.61    0.50   0.65    0.55
 delay C gain                   0.36   0.39    0.27   0.43    0.29
-error core's own A (mV)        99.5   100.7   99.5   101.5   97.2
+error core's own A (mV)        99.6   100.7   99.5   101.6   97.3
 ============================== ====== ======= ====== ======= ======
 
 Delay B passes more than A and C because the regressor networks couple it to C (DR-40). The
@@ -299,9 +299,12 @@ own 300-symbol run the model's EVM lies 0.2 to 2.5 points from the transistors' 
 (model_gap), and its h1 / h0 within 0.04 of the lane's (-0.04 against -0.05 at ss_hot, -0.23
 against -0.24 at tt).
 
-The model converges from the reset preset to below 20% EVM within 100 to 296 symbols at every
-corner, against the specification's 20,000. It reproduces neither the lane's dead echo mode at
-ss_hot nor its h1 / h0 at tt, which is why the lane bench prints both loops' h1 / h0 side by side.
+The model converges from the reset preset to below 20% EVM within 101 to 371 symbols at every
+corner, against the specification's 20,000, and rests after 20,000 symbols at h1 / h0 of -0.31 to
+-0.44. It does not reproduce the lane's dead echo mode at ss_hot, where the lane's five-period
+pre-run ends at -0.05, nor the lane's pre-run at tt, which ends at -0.24 still moving. On the
+lane's own 300-symbol run the two agree (above); the lane bench prints both loops' h1 / h0 side
+by side.
 
 .. figure:: img/model_converge_tt.png
 
@@ -312,22 +315,22 @@ The long records on the model are make targets, run once on this revision at tt:
 ===== ========================= =========== ==================
 echo  symbols to EVM under 20%  h1 / h0     EVM of last 100 (%)
 ===== ========================= =========== ==================
-0.0   147                       -0.22       1.57
-0.1   137                       -0.28       2.05
-0.2   130                       -0.32       2.54
-0.3   123                       -0.34       2.88
-0.4   116                       -0.34       3.14
-0.5   112                       -0.34       3.14
+0.0   145                       -0.26       2.43
+0.1   141                       -0.32       2.88
+0.2   133                       -0.35       3.40
+0.3   125                       -0.37       3.90
+0.4   119                       -0.38       4.22
+0.5   117                       -0.38       4.26
 ===== ========================= =========== ==================
 
 ================= ========================= =========== ==================
 input amplitude   symbols to EVM under 20%  h1 / h0     EVM of last 100 (%)
 ================= ========================= =========== ==================
-0.50 A            369                       -0.36       2.92
-0.75 A            176                       -0.35       2.80
-1.00 A            123                       -0.34       2.88
-1.25 A            102                       -0.32       3.04
-1.50 A            100                       -0.30       3.09
+0.50 A            365                       -0.39       3.67
+0.75 A            177                       -0.39       3.71
+1.00 A            125                       -0.37       3.90
+1.25 A            111                       -0.36       3.97
+1.50 A            101                       -0.34       4.12
 ================= ========================= =========== ==================
 
 No record failed. A half-amplitude input takes three times as long to converge, because the

@@ -104,8 +104,8 @@ or per sample where the row takes samples; the full table with every figure is i
 | power (mW) | at most 100 at tt | 95.2 |  |  |  |  | (lane) |
 | evm_mismatch_typ (%), samples 1 and 2 | at most 20 | 10.3, 9.2 | | | | | CPU |
 | **evm_mismatch (%)**, samples 1 and 2 | at most 25 | | 26.0, 10.3 | | | | (same run) |
-| model_converge (symbols) | at most 20,000 | 123 | 128 | 296 | 100 | 168 | 322 to 364 s |
-| model_evm_ch3 (%), stretch | at most 15 | 3.3 | 3.5 | 9.2 | 3.7 | 2.4 | (same run) |
+| model_converge (symbols) | at most 20,000 | 125 | 168 | 371 | 101 | 171 | 322 to 364 s |
+| model_evm_ch3 (%), stretch | at most 15 | 4.6 | 5.0 | 7.2 | 4.3 | 3.1 | (same run) |
 | ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | under 1 s |
 | flow_violations | 0 | 0 | | | | | 97 s |
 | flow_setup, flow_hold (ns) | at least 0 | 0.298, 0.104 | | | | | (same run) |
