@@ -68,27 +68,27 @@ or per sample where the row takes samples; the full table with every figure is i
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
 |---|---|---|---|---|---|---|---|
-| delay_mean (ps) | 47 to 53 | 49.7 | 49.7 | 49.8 | 49.7 | 49.7 | 133 to 188 s |
+| delay_mean (ps) | 47 to 53 | 49.7 | 49.7 | 49.8 | 49.7 | 49.7 | 197 to 277 s |
 | **delay_ripple (ps)** | at most 4 | 4.5 | 4.6 | 3.2 | 6.5 | 5.7 | (same run) |
 | itune_range (uA) | 50 to 400 | 309 | 274 | 244 | 377 | 347 | (same run) |
-| ota_gain (dB) | at least 60 | 66.6 | 66.3 | 64.6 | 67.0 | 63.7 | 60 to 64 s |
+| ota_gain (dB) | at least 60 | 66.6 | 66.3 | 64.6 | 67.0 | 63.7 | 70 to 89 s |
 | ota_pm (deg) | at least 60 | 81.2 | 80.7 | 80.8 | 81.7 | 81.8 | (same run) |
 | cmfb_pm (deg) | at least 45 | 55.0 | 52.7 | 52.7 | 58.0 | 57.3 | (same run) |
-| hold_entry, hold_exit (%) | at most 1 | 0.40, 0.52 | 0.04, 0.41 | 0.09, 0.19 | 0.16, 0.51 | 0.01, 0.20 | 10 to 17 s |
+| hold_entry, hold_exit (%) | at most 1 | 0.40, 0.52 | 0.04, 0.41 | 0.09, 0.19 | 0.16, 0.51 | 0.01, 0.20 | 8.5 to 15.5 s |
 | hold_droop (% per 100 symbols) | at most 0.01 | 1.8e-6 | 6.4e-6 | 4.8e-6 | 4.6e-6 | 9.0e-6 | (same run) |
 | hold_droop_mismatch | at most 0.01 in each of 16 | 3.1e-6 to 6.3e-6 at 2.25 V, 0 C | | | | | (same run) |
-| tapmul_linearity (%) | at most 5 | 2.6 | 1.8 | 1.8 | 3.9 | 2.9 | 17 to 27 s |
+| tapmul_linearity (%) | at most 5 | 2.6 | 1.8 | 1.8 | 3.9 | 2.9 | 12 to 29 s |
 | tapmul_vcb (V) | at least -0.15 | -0.11 | -0.11 | -0.10 | -0.11 | -0.12 | (same run) |
 | **tapmul_range (h)** | at least 1.6 | 1.78 | 1.77 | 1.35 | 2.03 | 1.63 | (same run) |
-| errgen_zero (x A) | 0.95 to 1.05 | 0.991 | 0.998 | 1.013 | 0.983 | 0.984 | 43 to 57 s |
+| errgen_zero (x A) | 0.95 to 1.05 | 0.991 | 0.998 | 1.013 | 0.983 | 0.984 | 33 to 49 s |
 | errcore_skew (ps) | -5 to 5 | 0.7 | 1.6 | 0.8 | 0.1 | -0.5 | (same run) |
-| **modulus** (share of samples) | at least 0.95 | 0.775 at 2.25 V, 0 C | | | | | 8 to 14 s |
-| bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 5 to 7 s |
+| **modulus** (share of samples) | at least 0.95 | 0.775 at 2.25 V, 0 C | | | | | 7 to 14 s |
+| bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 7 to 8 s |
 | bias_stability (deg) | at least 45 | 65.8 | 67.0 | 70.4 | 62.6 | 66.4 | under 2 s |
-| offset_loop_pm (deg) | at least 45 | 68.5 | 65.2 | 73.4 | 67.6 | 74.5 | CPU |
+| offset_loop_pm (deg) | at least 45 | 68.5 | 65.2 | 73.4 | 67.6 | 74.5 | 1.2 to 9.9 s |
 | offset_residual (share of samples) | at least 0.95 | 0.975 at 2.25 V, 0 C | | | | | (same run) |
-| **drift** (share of samples) | at least 0.95 | 0.60 at 2.25 V, 0 C | | | | | 35 to 58 s |
-| evm_typ, evm (%) | 20 at tt, 25 | 3.7 | 3.0 | 5.8 | 2.5 | 4.9 | 1187 to 1526 s |
+| **drift** (share of samples) | at least 0.95 | 0.60 at 2.25 V, 0 C | | | | | 25 to 60 s |
+| evm_typ, evm (%) | 20 at tt, 25 | 3.7 | 3.0 | 5.8 | 2.5 | 4.9 | 1276 to 1556 s |
 | model_gap (points) | at most 3 | 0.2 | 1.3 | 2.5 | 0.8 | 0.4 | (lane) |
 | **h1_ratio** | -0.35 to -0.08 | -0.24 | -0.28 | -0.05 | -0.29 | -0.12 | (lane) |
 | model's h1 / h0 on the same run | for information | -0.23 | -0.26 | -0.04 | -0.32 | -0.11 | (lane) |
@@ -102,12 +102,12 @@ or per sample where the row takes samples; the full table with every figure is i
 | vce_max (V) | at most 1.6 | 1.40 | 1.42 | 1.32 | 1.46 | 1.33 | (lane) |
 | **vcb_min (V)** | at least -0.2 | -0.29 | -0.29 | -0.28 | -0.29 | -0.28 | (lane) |
 | power (mW) | at most 100 at tt | 95.2 |  |  |  |  | (lane) |
-| evm_mismatch_typ (%), samples 1 and 2 | at most 20 | 10.3, 9.2 | | | | | CPU |
+| evm_mismatch_typ (%), samples 1 and 2 | at most 20 | 10.3, 9.2 | | | | | 842 to 872 s |
 | **evm_mismatch (%)**, samples 1 and 2 | at most 25 | | 26.0, 10.3 | | | | (same run) |
-| model_converge (symbols) | at most 20,000 | 125 | 168 | 371 | 101 | 171 | 322 to 364 s |
+| model_converge (symbols) | at most 20,000 | 125 | 168 | 371 | 101 | 171 | 316 to 421 s |
 | model_evm_ch3 (%), stretch | at most 15 | 4.6 | 5.0 | 7.2 | 4.3 | 3.1 | (same run) |
 | ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | under 1 s |
-| flow_violations | 0 | 0 | | | | | 97 s |
+| flow_violations | 0 | 0 | | | | | 88 s |
 | flow_setup, flow_hold (ns) | at least 0 | 0.298, 0.104 | | | | | (same run) |
 
 Without mismatch the lane equalizes at every corner with EVM of 2.5 to 5.8%. At tt the pre-run's
@@ -134,11 +134,13 @@ as rows evm_mismatch and evm_mismatch_typ).
 ![Weight trajectories at tt (schematic)](doc/img/lane_weights_tt.png)
 
 The two plots were made by `scripts/plot_lane.py` from the tt lane run of that `.ci/run`, as
-`make lane` does. The clean-clone `.ci/run` of the table took 50 minutes on 8 cores and 285 CPU-minutes: the
-lane's configuration ran for 49 minutes (32 for its rows, then 17 for its three planted faults, of
-which the model fault's five model benches are most) beside the drawn core's (23 minutes). Each
-lane corner took 1187 to 1526 CPU-s, of which the model's fits are 91 to 123 s; tt is the
-largest because it alone adds the held run. The misses found at crossed corners, run once outside CI on
+`make lane` does. The clean-clone `.ci/run` of the table took 57.5 minutes on 8 cores and about
+350 CPU-minutes: the lane's configuration ran for 57 minutes (44 for its rows, then 12.5 for its
+three planted faults, of which the model fault's five model benches are most) beside the drawn
+core's (23 minutes). Each lane corner took 1276 to 1556 CPU-s, of which the model's fits are 141
+to 185 s; tt is the largest because it alone adds the held run. Each of the four lane runs under
+mismatch took 842 to 872 CPU-s. That is over the 30 minutes that CI aims at, and a machine with
+two cores would need about three hours. The misses found at crossed corners, run once outside CI on
 the revision before the hold, stand in `signoff/pending` (doc/design_notes.rst, Crossed corners).
 
 Current of each block at tt, from its own bench (the input stage's is its design value):
@@ -168,7 +170,7 @@ lane's five corners.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench CPU |
 |---|---|---|---|---|---|---|---|
-| core_delay_fast (ps), itune 50 uA | at most 47 | 35.4 | 40.0 | 45.2 | 28.7 | 32.6 | 514 to 839 s |
+| core_delay_fast (ps), itune 50 uA | at most 47 | 35.4 | 40.0 | 45.2 | 28.7 | 32.6 | 574 to 742 s |
 | core_delay_slow (ps), itune 400 uA | at least 53 | 66.8 | 71.6 | 75.2 | 59.1 | 62.3 | (same run) |
 | core_delay_mean (ps) | 47 to 53 | 49.9 | 49.7 | 49.7 | 49.7 | 49.9 | (same run) |
 | **core_delay_ripple (ps)** | at most 4 | 8.6 | 14.0 | 13.4 | 5.2 | 3.9 | (same run) |
@@ -178,7 +180,7 @@ The extracted cell draws 3.77 mA at tt and trims to 50 ps at every corner. Its r
 row only at ff_hot, because the emitter zeros stay fixed while the trim moves the collector
 poles, so the band tilts upwards at the ss corners, and the self-heating network leaves a dip of
 about 5 ps at 0.1 GHz (design notes, Delay ripple attempts). On the extracted netlists the delay
-bench costs about 4.3 times the schematic's CPU (567 against 133 CPU-s at tt in the same run),
+bench costs about 3.2 times the schematic's CPU (640 against 201 CPU-s at tt in the same run),
 and `signoff/core.toml` took 23 minutes of wall time beside the lane's configuration. The lane's
 benches in `signoff/aegeq.toml` still simulate the schematics of both drawn cells, which no
 longer carry wire estimates: with the extracted netlists the lane at tt took 23 minutes for its
