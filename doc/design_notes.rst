@@ -838,6 +838,15 @@ without mismatch.
   is many times below the gain mode's. The rows stand in ``signoff/pending``. Taking the
   regressors' offset out with a loop of their own, and the echo mode's strength, are the next
   levers.
+- Row overshoot now misses at ff_cold too (12.9% against 10%; 9.4% on the revision before).
+  One-corner lane runs at ff_cold (schematic, signoff sim) traced it: with the error core of the
+  revision before, or its followers or loads alone as before, 12.7 to 12.9%; with the correction
+  pair at half width, 12.6%; with the adder's loads and degeneration as before and the correction
+  pair's drains off o, 11.0%. So most of the rise comes from the lane bench's new start (the
+  power-on level and the first symbol at rest), which the revision before's 9.4% did not have,
+  and about two points from the adder's rescaled stages. At ff_cold the weights ripple with the
+  data (w0 moves 1.5% rms over symbols 201 to 300), and h0's largest excursion is the row's
+  figure. It is the loop's gain at cold and fast, which the offset work does not change.
 
 Behavioural model
 -----------------
