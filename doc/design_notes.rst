@@ -846,7 +846,8 @@ without mismatch.
   power-on level and the first symbol at rest), which the revision before's 9.4% did not have,
   and about two points from the adder's rescaled stages. At ff_cold the weights ripple with the
   data (w0 moves 1.5% rms over symbols 201 to 300), and h0's largest excursion is the row's
-  figure. It is the loop's gain at cold and fast, which the offset work does not change.
+  figure. The loop's gain is highest at cold (it falls five to six times from 0 to 85 C), and
+  the offset work did not change it.
 
 Behavioural model
 -----------------
