@@ -355,8 +355,9 @@ Every miss below stands in ``signoff/pending`` with its figure and reason.
   half of each symbol clean.
 - The loop's speed. The pre-run's last two periods differ by 1.5 to 4.8% at three corners against
   1%, the weights sit 2.6 to 9.9% from their converged values at symbol 200 at four corners
-  against 2%, and h0 overshoots by 12.9% at ff_cold and 14.6% at ff_hot against 10%. The echo mode is slow, and the
-  loop gain falls five to six times from 0 to 85 C because every current is a flat bandgap V/R.
+  against 2%, and h0 overshoots by 12.9% at ff_cold and 14.6% at ff_hot against 10%. The echo
+  mode is slow, and the loop gain falls five to six times from 0 to 85 C because every current
+  is a flat bandgap V/R.
 - The modulus under mismatch. 31 of 40 samples hold the mean of e's two outer zero crossings
   within 0.9 to 1.1 A, against 38 (0.83 to 1.15 A, 6.9% sigma).
 - Tap 1's regressor lands 57.6 ps after e's linear part at ff_hot, against 50 ps.

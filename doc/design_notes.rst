@@ -767,8 +767,8 @@ to -0.046 (a row already missed), settle from 6.2 to 6.6%, the path delay from 1
 
 Since the lane bench's power-on level holds en1 and en2 high from the start of each run, the
 input short is on from time zero and has no turn-on edge inside the run, and the input stage's
-pair (xin.xq) sets the row at every corner: -0.29 V at tt, ss_cold and ff_cold and -0.28 V at ss_hot and ff_hot
-(schematic, lane bench by signoff sim).
+pair (xin.xq) sets the row at every corner: -0.29 V at tt, ss_cold and ff_cold and -0.28 V at
+ss_hot and ff_hot (schematic, lane bench by signoff sim).
 
 Offsets under mismatch
 ----------------------

@@ -8,11 +8,10 @@ blindly and in continuous time by the constant modulus algorithm (CMA). The weig
 
 and every block is a hand-written transistor-level SPICE subcircuit on the kit's npn13G2, sg13_hv
 and sg13_lv devices, poly resistors and MIM capacitors. The lane runs from one 2.5 V supply
-(2.25 to 2.75 V, 0 to 85 C), keeps every npn13G2 below 1.6 V of VCE as long as its supply takes at
-least 1 us to rise and its weight presets do not exceed the converged weights (the datasheet's
+(2.25 to 2.75 V, 0 to 85 C), keeps every npn13G2 below 1.6 V of VCE as long as its supply takes
+at least 1 us to rise and its weight presets do not exceed the converged weights (the datasheet's
 levels and biasing), and takes its preset sequence and its hold from a small SystemVerilog
-controller in the 1.2 V logic domain. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst).
+controller in the 1.2 V logic domain. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -125,10 +124,9 @@ Under the kit's mismatch the lane does not equalize in every sample. With the in
 the adder's offset loop holds x_eq within 3 mV of zero in 39 of 40 samples at 2.25 V and 0 C,
 but with the data running the weights still walk off in some samples, driven by the gradient
 multipliers' and integrators' own offset and by e's remaining offset times the regressors'
-offset. At 2.25 V and 0 C, six
-fixed-seed samples give 26.0, 10.3, 25.5, 33.7, 5.8 and 18.0% against 25%, and at tt three give
-10.3, 9.2 and 22.0% against 20% (`make lane-mismatch`, schematic; CI runs samples 1 and 2 of each
-as rows evm_mismatch and evm_mismatch_typ).
+offset. At 2.25 V and 0 C, six fixed-seed samples give 26.0, 10.3, 25.5, 33.7, 5.8 and 18.0%
+against 25%, and at tt three give 10.3, 9.2 and 22.0% against 20% (`make lane-mismatch`,
+schematic; CI runs samples 1 and 2 of each as rows evm_mismatch and evm_mismatch_typ).
 
 ![Lane eye at tt, symbols 201 to 300 (schematic)](doc/img/lane_eye_tt.png)
 ![Weight trajectories at tt (schematic)](doc/img/lane_weights_tt.png)
