@@ -842,12 +842,13 @@ without mismatch.
   One-corner lane runs at ff_cold (schematic, signoff sim) traced it: with the error core of the
   revision before, or its followers or loads alone as before, 12.7 to 12.9%; with the correction
   pair at half width, 12.6%; with the adder's loads and degeneration as before and the correction
-  pair's drains off o, 11.0%. So most of the rise comes from the lane bench's new start (the
-  power-on level and the first symbol at rest), which the revision before's 9.4% did not have,
-  and about two points from the adder's rescaled stages. At ff_cold the weights ripple with the
-  data (w0 moves 1.5% rms over symbols 201 to 300), and h0's largest excursion is the row's
-  figure. The loop's gain is highest at cold (it falls five to six times from 0 to 85 C), and
-  the offset work did not change it.
+  pair's drains off o, 11.0%. So about two points come from the adder's rescaled stages. The
+  rest is put, by elimination, on the lane bench's new start (the power-on level and the first
+  symbol at rest), which the revision before's 9.4% did not have; no run with the earlier start
+  was made. At ff_cold the weights ripple with the data (w0 moves 1.5% rms over symbols 201 to
+  300), and h0's largest excursion is the row's figure. The loop's gain is highest at cold: the
+  review measured it falling five to six times from 0 to 85 C, and it was not measured again
+  on this revision.
 
 Behavioural model
 -----------------
